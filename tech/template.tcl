@@ -1,0 +1,276 @@
+namespace eval template {
+    variable site 0.48
+    variable height 3.33
+    variable rail_width 0.48
+    variable rail_li 0.17
+    variable well_bottom 1.66
+    variable well_overhang 0.19
+    variable implant_overhang 0.19
+    variable track_x0 0.24
+    variable met1_y0 0.185
+    variable met1_pitch 0.37
+    variable gate_length 0.15
+    variable endcap 0.13
+    variable cut 0.17
+    variable width 0
+    variable cell ""
+    variable hints {}
+}
+
+proc template::units {um} {
+    return [expr {round($um * 200)}]
+}
+
+proc template::rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc template::erase_rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    erase $layer
+}
+
+# x of vertical track k, y of met1 track k
+proc template::track {k} {
+    variable track_x0
+    variable site
+    return [expr {$track_x0 + $k * $site}]
+}
+
+proc template::met1_track {k} {
+    variable met1_y0
+    variable met1_pitch
+    return [expr {$met1_y0 + $k * $met1_pitch}]
+}
+
+proc template::begin {name sites} {
+    variable site
+    variable width
+    variable cell
+    set width [expr {$sites * $site}]
+    set cell fidmux__$name
+    set hints {}
+    drc off
+    snap internal
+    load $cell -silent
+    select top cell
+    erase *
+    return $width
+}
+
+# rails, wells, implants
+
+proc template::rails {} {
+    variable width
+    variable height
+    variable rail_width
+    variable rail_li
+    variable site
+    set half [expr {$rail_width / 2.0}]
+    set li [expr {$rail_li / 2.0}]
+    foreach y [list 0 $height] {
+        rect metal1 0 [expr {$y - $half}] $width [expr {$y + $half}]
+        rect locali 0 [expr {$y - $li}] $width [expr {$y + $li}]
+        for {set x [track 0]} {$x < $width} {set x [expr {$x + $site}]} {
+            via $x $y
+        }
+    }
+}
+
+# implant hints are set last, because later paint trims them
+proc template::hint {layer rects} {
+    variable hints
+    dict set hints $layer $rects
+}
+
+proc template::apply_hints {} {
+    variable hints
+    dict for {layer rects} $hints {
+        apply_hint $layer $rects
+    }
+}
+
+proc template::apply_hint {layer rects} {
+    set values {}
+    foreach r $rects {
+        foreach v $r {lappend values [units $v]}
+    }
+    property MASKHINTS_$layer $values
+}
+
+# taps: list of {x1 y1 x2 y2 type} areas where the other implant is needed
+proc template::wells {{ptaps {}} {ntaps {}}} {
+    variable width
+    variable height
+    variable well_bottom
+    variable well_overhang
+    variable implant_overhang
+    set top [expr {$height + $implant_overhang}]
+    set bottom [expr {-$implant_overhang}]
+    rect nwell -$well_overhang $well_bottom [expr {$width + $well_overhang}] [expr {$height + $well_overhang}]
+    rect pwell 0 0 $width [expr {$well_bottom - 0.36}]
+    set nsdm [list [list 0 $bottom $width $well_bottom]]
+    set psdm [list [list 0 $well_bottom $width $top]]
+    foreach r $ntaps {
+        lappend nsdm $r
+    }
+    foreach r $ptaps {
+        lappend psdm $r
+    }
+    hint NSDM [implant_split $nsdm $ptaps]
+    hint PSDM [implant_split $psdm $ntaps]
+    hint HVTP [implant_split [list [list 0 $well_bottom $width $top]] $ntaps]
+    hint STDCELL [list [list 0 0 $width $height]]
+}
+
+# cut holes out of rectangles, keeping rectangles
+proc template::implant_split {rects holes} {
+    foreach hole $holes {
+        lassign $hole hx1 hy1 hx2 hy2
+        set out {}
+        foreach r $rects {
+            lassign $r x1 y1 x2 y2
+            if {$hx1 >= $x2 || $hx2 <= $x1 || $hy1 >= $y2 || $hy2 <= $y1} {
+                lappend out $r
+                continue
+            }
+            if {$hx1 > $x1} {lappend out [list $x1 $y1 $hx1 $y2]}
+            if {$hx2 < $x2} {lappend out [list $hx2 $y1 $x2 $y2]}
+            set cx1 [expr {max($x1, $hx1)}]
+            set cx2 [expr {min($x2, $hx2)}]
+            if {$hy1 > $y1} {lappend out [list $cx1 $y1 $cx2 $hy1]}
+            if {$hy2 < $y2} {lappend out [list $cx1 $hy2 $cx2 $y2]}
+        }
+        set rects $out
+    }
+    return $rects
+}
+
+# devices
+
+# a diffusion strip: kind n or p, from x1 to x2, y1 to y2
+proc template::diffusion {kind x1 y1 x2 y2} {
+    rect [expr {$kind eq "n" ? "ndiff" : "pdiff"}] $x1 $y1 $x2 $y2
+}
+
+# a gate at x across the diffusion from y1 to y2; poly runs on to py1 and py2
+proc template::gate {kind x y1 y2 {py1 ""} {py2 ""}} {
+    variable gate_length
+    variable endcap
+    set half [expr {$gate_length / 2.0}]
+    if {$py1 eq ""} {set py1 [expr {$y1 - $endcap}]}
+    if {$py2 eq ""} {set py2 [expr {$y2 + $endcap}]}
+    rect poly [expr {$x - $half}] $py1 [expr {$x + $half}] $py2
+    rect [expr {$kind eq "n" ? "nfet" : "pfethvt"}] [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# a diffusion contact column at x from y1 to y2 (the cut area), li1 over it
+proc template::contact {kind x y1 y2} {
+    variable cut
+    set half [expr {$cut / 2.0}]
+    rect [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}] [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    rect locali [expr {$x - $half}] [expr {$y1 - 0.08}] [expr {$x + $half}] [expr {$y2 + 0.08}]
+}
+
+# a tap contact: kind ntap or ptap
+proc template::tap_contact {kind x1 y1 x2 y2} {
+    rect [expr {$kind eq "ntap" ? "nsubdiffcont" : "psubdiffcont"}] $x1 $y1 $x2 $y2
+    rect locali $x1 [expr {$y1 - 0.08}] $x2 [expr {$y2 + 0.08}]
+}
+
+# a poly contact at x y with its poly pad; the long enclosure runs along dir (x or y)
+proc template::poly_contact {x y {dir y}} {
+    variable cut
+    set half [expr {$cut / 2.0}]
+    if {$dir eq "y"} {
+        set px 0.05
+        set py 0.08
+    } else {
+        set px 0.08
+        set py 0.05
+    }
+    rect poly [expr {$x - $half - $px}] [expr {$y - $half - $py}] [expr {$x + $half + $px}] [expr {$y + $half + $py}]
+    rect polycont [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    if {$dir eq "y"} {
+        rect locali [expr {$x - $half}] [expr {$y - $half - 0.08}] [expr {$x + $half}] [expr {$y + $half + 0.08}]
+    } else {
+        rect locali [expr {$x - $half - 0.08}] [expr {$y - $half}] [expr {$x + $half + 0.08}] [expr {$y + $half}]
+    }
+}
+
+# an mcon at x y with its met1 pad
+proc template::via {x y {dir x}} {
+    variable cut
+    set half [expr {$cut / 2.0}]
+    rect locali [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect viali [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    if {$dir eq "x"} {
+        rect metal1 [expr {$x - $half - 0.06}] [expr {$y - $half - 0.03}] [expr {$x + $half + 0.06}] [expr {$y + $half + 0.03}]
+    } else {
+        rect metal1 [expr {$x - $half - 0.03}] [expr {$y - $half - 0.06}] [expr {$x + $half + 0.03}] [expr {$y + $half + 0.06}]
+    }
+}
+
+proc template::wire {layer x1 y1 x2 y2 {w 0.17}} {
+    set half [expr {$w / 2.0}]
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+}
+
+# a signal pin: li1 on track k from y1 to y2
+proc template::pin {name k y1 y2 direction} {
+    set x [track $k]
+    rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    label_port $name locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2 signal $direction
+}
+
+proc template::label_port {name layer x1 y1 x2 y2 use direction} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name FreeSans 0.1um 0 0 0 c $layer
+    select area label
+    port make
+    port use $use
+    port class $direction
+    select clear
+}
+
+# port order as in the schematic's subcircuit
+proc template::order {names} {
+    set index 1
+    foreach name $names {
+        port $name index $index
+        incr index
+    }
+}
+
+# supply ports, outline and save
+proc template::finish {ports {wells 1}} {
+    variable width
+    variable height
+    variable cell
+    variable well_bottom
+    variable rail_width
+    set half [expr {$rail_width / 2.0}]
+    label_port VGND metal1 0 -$half $width $half ground inout
+    label_port VPWR metal1 0 [expr {$height - $half}] $width [expr {$height + $half}] power inout
+    if {$wells} {
+        label_port VNB pwell 0.1 0.1 0.3 0.3 ground inout
+        label_port VPB nwell 0.1 [expr {$height - 0.3}] 0.3 [expr {$height - 0.1}] power inout
+    }
+    property FIXED_BBOX "0 0 [units $width] [units $height]"
+    property LEFclass CORE
+    property LEFsite fidmux_unit
+    property LEFsymmetry "X Y"
+    order $ports
+    apply_hints
+    select top cell
+    file mkdir build/mag build/gds build/lef
+    set here [pwd]
+    cd build/mag
+    save $cell
+    cd $here
+    gds write build/gds/$cell.gds
+    lef write build/lef/$cell.lef -hide
+}
