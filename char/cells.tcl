@@ -1,0 +1,135 @@
+namespace eval char {
+    variable kit sky130A
+
+    variable corners {
+        tt_025C_1v80 {process tt vdd 1.80 temp 25}
+        ss_100C_1v60 {process ss vdd 1.60 temp 100}
+        ff_n40C_1v95 {process ff vdd 1.95 temp -40}
+    }
+
+    # slews are 20-80% times in ns, loads in pF
+    variable slews {0.01 0.023 0.0531 0.1224 0.2823 0.651 1.5}
+    variable loads {0.0005 0.0013 0.0035 0.0094 0.0249 0.0662 0.176}
+
+    variable supplies {VGND 0 VNB 0 VPB 1 VPWR 1}
+    variable pgtypes {VGND primary_ground VNB pwell VPB nwell VPWR primary_power}
+
+    variable cells {
+        tap_1 {
+            inputs {} outputs {} supplies {VGND VPWR} footprint tap
+        }
+        inv_1 {
+            inputs A outputs Y supplies {VGND VNB VPB VPWR} footprint inv
+            function {Y !A}
+        }
+        einv_1 {
+            inputs {A TE} outputs Z supplies {VGND VNB VPB VPWR} footprint einv
+            function {Z !A} three_state {Z !TE}
+        }
+        mux2i_1 {
+            inputs {A0 A1 S} outputs Y supplies {VGND VNB VPB VPWR} footprint mux2i
+            function {Y !((A0&!S)|(A1&S))}
+        }
+    }
+}
+
+proc char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner $name (known: [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}
+
+proc char::cell {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "unknown cell $name (known: [join [dict keys $cells] {, }])"
+    }
+    return [dict merge {function {} three_state {}} [dict get $cells $name]]
+}
+
+# the kit is taken from PDK, as open_pdks sets it
+proc char::models {corner} {
+    variable kit
+    global env
+    set given [expr {[info exists env(PDK)] && $env(PDK) ne "" ? $env(PDK) : $kit}]
+    if {$given ne $kit} {
+        error "kit $given is not known to the characteriser, which models $kit only"
+    }
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so the $kit device models cannot be found"
+    }
+    set path [file join $env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "no device models at $path"
+    }
+    return [list $path [dict get [char::corner $corner] process]]
+}
+
+# outputs of the cell at the given input levels: 0, 1 or z
+proc char::outputs {cell levels} {
+    set found {}
+    foreach output [dict get $cell outputs] {
+        if {[dict exists $cell three_state $output]
+                && [logic::evaluate [dict get $cell three_state $output] $levels]} {
+            dict set found $output z
+        } else {
+            dict set found $output [logic::evaluate [dict get $cell function $output] $levels]
+        }
+    }
+    return $found
+}
+
+# every assignment of levels to the pins, the first pin most significant
+proc char::states {pins} {
+    set found {}
+    set count [llength $pins]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set levels {}
+        for {set at 0} {$at < $count} {incr at} {
+            dict set levels [lindex $pins $at] [expr {($code >> ($count - 1 - $at)) & 1}]
+        }
+        lappend found $levels
+    }
+    return $found
+}
+
+proc char::when {levels} {
+    set terms {}
+    dict for {pin level} $levels {
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+proc char::tables {name} {
+    set cell [char::cell $name]
+    return [concat static [dict get $cell inputs]]
+}
+
+# the grid must lie within the range that the Liberty states as max_transition and max_capacitance
+proc char::check_grid {given_slews given_loads} {
+    variable slews
+    variable loads
+    foreach {kind given range unit} [list slew $given_slews $slews ns load $given_loads $loads pF] {
+        if {![llength $given]} {
+            error "the grid has no $kind"
+        }
+        set low [lindex $range 0]
+        set high [lindex $range end]
+        set last {}
+        foreach value $given {
+            if {![string is double -strict $value]} {
+                error "$kind \"$value\" of the grid is no number"
+            }
+            if {$value < $low || $value > $high} {
+                error "$kind $value $unit lies outside the grid, which runs from $low to $high $unit"
+            }
+            if {$last ne {} && $value <= $last} {
+                error "the ${kind}s of the grid do not rise: $given"
+            }
+            set last $value
+        }
+    }
+}

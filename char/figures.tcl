@@ -1,0 +1,247 @@
+namespace eval char {}
+
+# the larger value at each grid point, so that a table serves every side state
+proc char::slowest {tables} {
+    if {![llength $tables]} {
+        error "no table to choose the slowest side state from"
+    }
+    set result [lindex $tables 0]
+    foreach table [lrange $tables 1 end] {
+        set result [char::Elementwise $result $table max]
+    }
+    return $result
+}
+
+proc char::mean {tables} {
+    if {![llength $tables]} {
+        error "no table to average"
+    }
+    set sum [lindex $tables 0]
+    foreach table [lrange $tables 1 end] {
+        set sum [char::Elementwise $sum $table +]
+    }
+    return [char::Scale $sum [expr {1.0 / [llength $tables]}]]
+}
+
+proc char::Elementwise {first second operation} {
+    if {[llength $first] != [llength $second]} {
+        error "tables of different shapes: $first and $second"
+    }
+    set result {}
+    foreach one $first other $second {
+        if {[llength $one] > 1 || [llength $other] > 1} {
+            lappend result [char::Elementwise $one $other $operation]
+        } elseif {$operation eq "max"} {
+            lappend result [expr {max($one, $other)}]
+        } else {
+            lappend result [expr {$one + $other}]
+        }
+    }
+    return $result
+}
+
+proc char::Scale {table factor} {
+    return [lmap value $table {
+        if {[llength $value] > 1} {char::Scale $value $factor} else {expr {$value * $factor}}
+    }]
+}
+
+# delay and slew in ns, energy in pJ, from one arc run
+proc char::edge_figures {fields slew load vdd} {
+    variable start
+    set ramp [expr {$slew * 1e-9 / 0.6}]
+    set count [expr {[llength $fields] - 6}]
+    if {$count < 0 || $count % 2} {
+        error "an arc run gave [llength $fields] figures"
+    }
+    lassign $fields low middle high
+    lassign [lrange $fields end-2 end] before after window
+    set energy [char::Drawn $vdd [lrange $fields 3 end-3] $window]
+    # the supply that charges the load pays its CV^2 as well
+    if {$after > $before} {
+        set energy [expr {$energy - $vdd * $load * 1e-12 * ($after - $before)}]
+    }
+    return [dict create \
+        delay [expr {($middle - ($start + $ramp / 2)) * 1e9}] \
+        slew [expr {abs($high - $low) * 1e9}] \
+        energy [expr {$energy * 1e12}]]
+}
+
+# energy from the supplies over the window, less what they give standing
+proc char::Drawn {vdd pairs window} {
+    set energy 0.0
+    foreach {charge current} $pairs {
+        set energy [expr {$energy - $vdd * ($charge - $current * $window)}]
+    }
+    return $energy
+}
+
+proc char::disable_delay {fields slew} {
+    variable start
+    lassign $fields off on end
+    set ramp [expr {$slew * 1e-9 / 0.6}]
+    return [expr {($off - ($start + $ramp / 2)) * 1e9}]
+}
+
+# pF, from the charge that the ramped source gave over the swing
+proc char::capacitance {fields vdd} {
+    lassign $fields charge current
+    set window [lindex $fields end]
+    return [expr {abs($charge - $current * $window) / $vdd * 1e12}]
+}
+
+proc char::Grid {records case slews loads field vdd} {
+    set id [dict get $case id]
+    set table {}
+    foreach slew $slews {
+        set row {}
+        foreach load $loads {
+            set key [list [char::seconds $slew] [char::farads $load]]
+            if {![dict exists $records $id $key]} {
+                error "ngspice gave no measure for case $id ([char::describe $case]) at slew $slew ns, load $load pF"
+            }
+            lappend row [char::Figure $case [dict get $records $id $key] $slew $load $field $vdd]
+        }
+        lappend table $row
+    }
+    return $table
+}
+
+proc char::Figure {case fields slew load field vdd} {
+    switch [dict get $case kind] {
+        arc {return [dict get [char::edge_figures $fields $slew $load $vdd] $field]}
+        disable {return [char::disable_delay $fields $slew]}
+        edge {
+            if {$field eq "capacitance"} {
+                return [char::capacitance $fields $vdd]
+            }
+            return [expr {[char::Drawn $vdd [lrange $fields 2 end-1] [lindex $fields end]] * 1e12}]
+        }
+        output {return [char::capacitance $fields $vdd]}
+        leakage {
+            set watts 0.0
+            foreach current $fields {
+                set watts [expr {$watts - $vdd * $current}]
+            }
+            return [expr {$watts * 1e9}]
+        }
+    }
+}
+
+proc char::Column {table} {
+    return [lmap row $table {lindex $row 0}]
+}
+
+proc char::Format {table} {
+    return [lmap value $table {
+        if {[llength $value] > 1} {char::Format $value} else {format %.6g $value}
+    }]
+}
+
+proc char::arc_figures {cases records slews loads vdd} {
+    set found {}
+    set power {}
+    set senses {}
+    foreach case $cases {
+        set kind [dict get $case kind]
+        if {$kind ni {arc disable}} {
+            continue
+        }
+        set type [expr {$kind eq "disable" ? "three_state_disable" : [dict get $case type]}]
+        set key [list [dict get $case output] [dict get $case pin] $type]
+        if {$kind eq "disable"} {
+            set edge [expr {[dict get $case from] ? "fall" : "rise"}]
+            char::Collect found $key cell_$edge [char::Column [char::Grid $records $case $slews [lrange $loads 0 0] delay $vdd]]
+        } else {
+            set edge [dict get $case to]
+            char::Collect found $key cell_$edge [char::Grid $records $case $slews $loads delay $vdd]
+            char::Collect found $key ${edge}_transition [char::Grid $records $case $slews $loads slew $vdd]
+            char::Collect power [lrange $key 0 1] ${edge}_power [char::Grid $records $case $slews $loads energy $vdd]
+        }
+        dict lappend senses $key [list [dict get $case edge] $edge]
+    }
+    set arcs {}
+    foreach {key tables} $found {
+        lassign $key output related type
+        set arc [list pin $output related $related type $type sense [char::Sense $type [dict get $senses $key]]]
+        foreach name [lsort [dict keys $tables]] {
+            dict set arc $name [char::Format [char::slowest [dict get $tables $name]]]
+        }
+        lappend arcs $arc
+    }
+    set powers {}
+    foreach {key tables} $power {
+        set group [list pin [lindex $key 0] related [lindex $key 1]]
+        foreach name [lsort [dict keys $tables]] {
+            dict set group $name [char::Format [char::mean [dict get $tables $name]]]
+        }
+        lappend powers $group
+    }
+    return [list arcs $arcs power $powers]
+}
+
+proc char::Collect {name key table grid} {
+    upvar 1 $name found
+    set tables [expr {[dict exists $found $key $table] ? [dict get $found $key $table] : {}}]
+    dict set found $key $table [linsert $tables end $grid]
+}
+
+# pairs of input edge and output edge give the sense
+proc char::Sense {type pairs} {
+    set edges [lsort -unique [lmap pair $pairs {lindex $pair 0}]]
+    if {$type ne "combinational"} {
+        return [expr {$edges eq "rise" ? "positive_unate" : $edges eq "fall" ? "negative_unate" : "non_unate"}]
+    }
+    set same [lsort -unique [lmap pair $pairs {expr {[lindex $pair 0] eq [lindex $pair 1]}}]]
+    return [expr {$same eq "1" ? "positive_unate" : $same eq "0" ? "negative_unate" : "non_unate"}]
+}
+
+proc char::static_figures {cases records slews loads vdd} {
+    set capacitance {}
+    set energies {}
+    set leakage {}
+    set reference [char::CapacitanceSlew $slews]
+    foreach case $cases {
+        switch [dict get $case kind] {
+            edge {
+                set pin [dict get $case pin]
+                set edge [dict get $case edge]
+                set grid [char::Grid $records $case [dict get $case slews] [lrange $loads 0 0] capacitance $vdd]
+                set at [lsearch -exact [dict get $case slews] $reference]
+                dict lappend capacitance $pin $edge [lindex $grid $at 0]
+                if {[dict get $case quiet]} {
+                    set when [char::when [dict get $case side]]
+                    dict set energies [list $pin $when] $edge \
+                        [char::Format [char::Column [char::Grid $records $case $slews [lrange $loads 0 0] energy $vdd]]]
+                }
+            }
+            output {
+                set grid [char::Grid $records $case [dict get $case slews] 0 capacitance $vdd]
+                dict lappend capacitance [dict get $case output] [dict get $case edge] [lindex $grid 0 0]
+            }
+            leakage {
+                set watts [lindex [char::Grid $records $case 0 0 leakage $vdd] 0 0]
+                lappend leakage [list when [char::when [dict get $case levels]] value [format %.6g $watts]]
+            }
+        }
+    }
+    set pins {}
+    dict for {pin edges} $capacitance {
+        set rise [char::Average [dict get $edges rise]]
+        set fall [char::Average [dict get $edges fall]]
+        dict set pins $pin [list rise [format %.6g $rise] fall [format %.6g $fall]]
+    }
+    set groups {}
+    dict for {key edges} $energies {
+        lappend groups [dict merge [list pin [lindex $key 0] when [lindex $key 1]] $edges]
+    }
+    return [list capacitance $pins input_power $groups leakage $leakage]
+}
+
+proc char::Average {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}

@@ -1,0 +1,393 @@
+namespace eval char {
+    # input edges start here, after the pull on an enabled output has let go
+    variable start 5e-11
+    variable pull_release {2e-11 3e-11}
+
+    # window after the input ramp: extra + growth * load, tripled on each retry
+    variable extra {arc 3e-10 disable 5e-10 edge 1.5e-9 output 1e-9}
+    variable growth 2e4
+    variable tries 5
+
+    variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+    variable init {
+        set num_threads=1
+        set ng_nomodcheck
+        set norefvalue
+        set numdgt=10
+        set ngbehavior=hsa
+    }
+}
+
+proc char::node {port} {
+    return [regsub -all {\W} [string tolower $port] _]
+}
+
+proc char::seconds {nanoseconds} {
+    return [format %.6g [expr {$nanoseconds * 1e-9}]]
+}
+
+proc char::farads {picofarads} {
+    return [format %.6g [expr {$picofarads * 1e-12}]]
+}
+
+# ports of the subcircuit, joined over continuation lines
+proc char::ports {path subcircuit} {
+    set text [regsub -all {\n\+} [char::read $path] " "]
+    foreach line [split $text \n] {
+        if {[string equal -nocase [lindex $line 0] .subckt]
+                && [string equal -nocase [lindex $line 1] $subcircuit]} {
+            set ports {}
+            foreach word [lrange $line 2 end] {
+                if {[string first = $word] < 0} {
+                    lappend ports $word
+                }
+            }
+            return $ports
+        }
+    }
+    error "$path holds no .subckt $subcircuit"
+}
+
+proc char::read {path} {
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+proc char::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# write through a temporary name, so that a reader never sees half a file
+proc char::publish {path text} {
+    set draft $path.[pid].tmp
+    char::write $draft $text
+    file rename -force $draft $path
+}
+
+proc char::supply_sources {cell vdd} {
+    variable supplies
+    set found {}
+    foreach port [dict get $cell supplies] {
+        dict set found $port [expr {[dict get $supplies $port] ? $vdd : 0}]
+    }
+    return $found
+}
+
+proc char::testbench {name cell corner netlist ports title} {
+    variable options
+    lassign [char::models $corner] models process
+    set figures [char::corner $corner]
+    set vdd [dict get $figures vdd]
+
+    set expected [concat [dict get $cell inputs] [dict get $cell supplies] [dict get $cell outputs]]
+    set upper [lmap port $ports {string toupper $port}]
+    if {[lsort $upper] ne [lsort [lmap port $expected {string toupper $port}]]} {
+        error "$netlist has ports \"$ports\", and fidmux__$name needs \"$expected\""
+    }
+
+    set lines [list "* $title" \
+        ".lib $models $process" \
+        ".option seed=1" \
+        ".temp [dict get $figures temp]" \
+        ".param vdd=$vdd" \
+        ".include \"[file normalize $netlist]\"" \
+        ".option noinit $options"]
+    dict for {port volts} [char::supply_sources $cell $vdd] {
+        set node [char::node $port]
+        lappend lines "v$node $node 0 $volts"
+    }
+    foreach pin [dict get $cell inputs] {
+        set node [char::node $pin]
+        lappend lines "v$node $node 0 pwl(0 0 1 0)"
+    }
+    foreach pin [dict get $cell outputs] {
+        set node [char::node $pin]
+        lappend lines "vsense_$node $node ${node}load 0" \
+            "cload_$node ${node}load 0 1f" \
+            "bpull_$node ${node}load 0 i=v(pullg_$node)*(v(${node}load)-v(pullv_$node))" \
+            "vpullg_$node pullg_$node 0 pwl(0 0 1 0)" \
+            "vpullv_$node pullv_$node 0 pwl(0 0 1 0)"
+    }
+    lappend lines "xdut [join [lmap port $ports {char::node $port}]] fidmux__$name"
+    return $lines
+}
+
+proc char::Level {pin level vdd} {
+    set volts [expr {$level ? $vdd : 0}]
+    return "alter @v[char::node $pin]\[pwl\] = \[ 0 $volts 1 $volts \]"
+}
+
+proc char::Pull {output conductance {level 0}} {
+    set node [char::node $output]
+    return [list "alter @vpullg_$node\[pwl\] = \[ 0 $conductance 1 $conductance \]" \
+        "alter @vpullv_$node\[pwl\] = \[ 0 $level 1 $level \]"]
+}
+
+# the powered supplies, whose charge gives the energy
+proc char::Powered {cell vdd} {
+    set found {}
+    dict for {port volts} [char::supply_sources $cell $vdd] {
+        if {$volts != 0} {
+            lappend found $port
+        }
+    }
+    return $found
+}
+
+proc char::control {cell corner cases tries} {
+    variable start
+    variable pull_release
+    variable extra
+    variable growth
+    set vdd [dict get [char::corner $corner] vdd]
+    set lines [list .control "let t0 = $start"]
+    set leakage {}
+    foreach case $cases {
+        if {[dict get $case kind] eq "leakage"} {
+            lappend leakage $case
+            continue
+        }
+        set id [dict get $case id]
+        lappend lines "* case $id: [char::describe $case]"
+        dict for {pin level} [dict get $case levels] {
+            if {![dict exists $case pin] || $pin ne [dict get $case pin]} {
+                lappend lines [char::Level $pin $level $vdd]
+            }
+        }
+        foreach output [dict get $cell outputs] {
+            lappend lines {*}[char::Pull $output 0]
+        }
+        set kind [dict get $case kind]
+        switch $kind {
+            arc {
+                if {[dict get $case pull] ne ""} {
+                    set node [char::node [dict get $case output]]
+                    set level [expr {[dict get $case pull] ? $vdd : 0}]
+                    lassign $pull_release on off
+                    lappend lines "alter @vpullg_$node\[pwl\] = \[ 0 1e-3 $on 1e-3 $off 0 \]" \
+                        "alter @vpullv_$node\[pwl\] = \[ 0 $level 1 $level \]"
+                }
+            }
+            disable {
+                lappend lines {*}[char::Pull [dict get $case output] 1 [expr {$vdd / 2.0}]]
+            }
+        }
+        if {$kind eq "output"} {
+            set ramped "vpullv_[char::node [dict get $case output]]"
+            lappend lines "alter @vpullg_[char::node [dict get $case output]]\[pwl\] = \[ 0 1 1 1 \]"
+        } else {
+            set ramped "v[char::node [dict get $case pin]]"
+        }
+        lassign [expr {[dict get $case edge] eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
+
+        lappend lines "let k = $growth" \
+            "foreach slew [lmap slew [dict get $case slews] {char::seconds $slew}]" \
+            "foreach load [lmap load [dict get $case loads] {char::farads $load}]" \
+            "let ramp = \$slew / 0.6" \
+            "let t1 = t0 + ramp" \
+            "alter @$ramped\[pwl\] = \[ 0 $from \$&t0 $from \$&t1 $to \]"
+        foreach output [dict get $cell outputs] {
+            lappend lines "alter cload_[char::node $output] = \$load"
+        }
+        lappend lines "let extra = [dict get $extra $kind] + k * \$load" \
+            "let tend = t1 + extra" \
+            "let tries = 0" \
+            "let done = 0" \
+            "while done = 0" \
+            "tran 1e-12 \$&tend 0 1e-11" \
+            {*}[char::Settled $cell $case $vdd] \
+            "if settled" \
+            "let done = 1" \
+            "else" \
+            "let tries = tries + 1" \
+            "if tries >= $tries" \
+            "let done = 2" \
+            "else" \
+            "destroy all" \
+            "let k = k * 3" \
+            "let extra = extra * 3" \
+            "let tend = t1 + extra" \
+            "end" \
+            "end" \
+            "end" \
+            "if done = 1" \
+            {*}[char::Measures $cell $case $vdd] \
+            "else" \
+            "echo \"unsettled $id \$slew \$load \$&tend\"" \
+            "end" \
+            "destroy all" \
+            "end" \
+            "end"
+    }
+    if {[llength $leakage]} {
+        lappend lines "* leakage" "option gmin=1e-15 abstol=1e-15 vntol=1e-7 itl1=1000"
+        foreach output [dict get $cell outputs] {
+            lappend lines {*}[char::Pull $output 0]
+        }
+        foreach case $leakage {
+            dict for {pin level} [dict get $case levels] {
+                lappend lines [char::Level $pin $level $vdd]
+            }
+            set fields {}
+            set at 0
+            lappend lines op
+            foreach port [char::Powered $cell $vdd] {
+                lappend lines "let i[incr at] = i(v[char::node $port])"
+                lappend fields "\$&i$at"
+            }
+            lappend lines "echo \"rec [dict get $case id] 0 0 [join $fields]\"" "destroy all"
+        }
+    }
+    lappend lines quit .endc
+    return $lines
+}
+
+proc char::Settled {cell case vdd} {
+    set last {[length(time) - 1]}
+    set lines [list "let settled = 1"]
+    switch [dict get $case kind] {
+        arc {
+            set node [char::node [dict get $case output]]
+            if {[dict get $case to] eq "rise"} {
+                lappend lines "let settled = v($node)$last gt [format %g [expr {0.95 * $vdd}]]"
+            } else {
+                lappend lines "let settled = v($node)$last lt [format %g [expr {0.05 * $vdd}]]"
+            }
+        }
+        disable {
+            set node [char::node [dict get $case output]]
+            lappend lines "let settled = abs(i(vsense_$node)$last) lt 0.05 * abs(i(vsense_$node)\[0\])"
+        }
+        edge {
+            dict for {output level} [dict get $case settle] {
+                set node [char::node $output]
+                if {$level eq "1"} {
+                    lappend lines "let settled = settled * (v($node)$last gt [format %g [expr {0.98 * $vdd}]])"
+                } elseif {$level eq "0"} {
+                    lappend lines "let settled = settled * (v($node)$last lt [format %g [expr {0.02 * $vdd}]])"
+                }
+            }
+        }
+    }
+    return $lines
+}
+
+proc char::Measures {cell case vdd} {
+    set id [dict get $case id]
+    set lines {}
+    set fields {}
+    set supplies [char::Powered $cell $vdd]
+    switch [dict get $case kind] {
+        arc {
+            set node [char::node [dict get $case output]]
+            set edge [dict get $case to]
+            foreach name {low mid high} share {0.2 0.5 0.8} {
+                lappend lines "meas tran t$name when v($node)=[format %g [expr {$share * $vdd}]] $edge=1"
+                lappend fields "\$&t$name"
+            }
+        }
+        disable {
+            set node [char::node [dict get $case output]]
+            lappend lines "let ion = i(vsense_$node)\[0\]" \
+                "let ioff = 0.1 * ion" \
+                "meas tran toff when i(vsense_$node)=\$&ioff cross=LAST" \
+                "let iend = i(vsense_$node)\[length(time) - 1\]"
+            lappend fields {$&toff} {$&ion} {$&iend}
+            set supplies {}
+        }
+        edge {
+            set node [char::node [dict get $case pin]]
+            lappend lines "meas tran qpin integ i(v$node) from=0 to=\$&tend" "let ipin = i(v$node)\[0\]"
+            lappend fields {$&qpin} {$&ipin}
+        }
+        output {
+            set node [char::node [dict get $case output]]
+            lappend lines "meas tran qpin integ i(vsense_$node) from=0 to=\$&tend" "let ipin = i(vsense_$node)\[0\]"
+            lappend fields {$&qpin} {$&ipin}
+            set supplies {}
+        }
+    }
+    set at 0
+    foreach port $supplies {
+        set node [char::node $port]
+        incr at
+        lappend lines "meas tran q$at integ i(v$node) from=0 to=\$&tend" "let i$at = i(v$node)\[0\]"
+        lappend fields "\$&q$at" "\$&i$at"
+    }
+    if {[dict get $case kind] eq "arc"} {
+        set node [char::node [dict get $case output]]
+        lappend lines "let vstart = v($node)\[0\]" "let vend = v($node)\[length(time) - 1\]"
+        lappend fields {$&vstart} {$&vend}
+    }
+    lappend fields {$&tend}
+    lappend lines "echo \"rec $id \$slew \$load [join $fields]\""
+    return $lines
+}
+
+# lines of a log that make its results worthless
+proc char::errors {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line]
+                || [regexp {simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line|^\s*Undefined parameter|Unable to open|No such file or directory|could not find a valid modelname|^Too (few|many) parameters for subcircuit|meas.* failed!} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+proc char::simulate {folder deck} {
+    variable init
+    global env
+    file mkdir $folder
+    char::write [file join $folder .spiceinit] "[join [lmap line [split [string trim $init] \n] {string trim $line}] \n]\n"
+    char::write [file join $folder deck.sp] "[join $deck \n]\n.end\n"
+    set log [file join $folder ngspice.log]
+    set messages [file join $folder ngspice.err]
+    set here [pwd]
+    set env(SPICE_USERINIT_DIR) [file normalize $folder]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.sp > ngspice.log 2> ngspice.err} problem]
+    cd $here
+    if {![file exists $log]} {
+        error "ngspice did not run: $problem"
+    }
+    set text "[char::read $log]\n[char::read $messages]"
+    set found [char::errors $text]
+    if {[llength $found]} {
+        error "ngspice failed: [join [lrange $found 0 2] {; }] (see $log)"
+    }
+    if {$failed} {
+        error "ngspice failed: [lindex [split $problem \n] 0] (see $log)"
+    }
+    return $text
+}
+
+# {id {slew load} fields} from the rec lines; unsettled runs fail here
+proc char::records {text cases tries} {
+    set found {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match "unsettled *" $line]} {
+            lassign $line - id slew load tend
+            set case [lindex $cases [lsearch -exact [lmap one $cases {dict get $one id}] $id]]
+            error "the output had not settled at the end of the simulated window ($tend s after $tries tries) in case $id ([char::describe $case]) at slew $slew s, load $load F"
+        }
+        if {![string match "rec *" $line]} {
+            continue
+        }
+        set words [split [regsub -all {\s+} $line " "]]
+        lassign $words - id slew load
+        foreach word [lrange $words 1 end] {
+            if {![string is double -strict $word] || [string tolower $word] in {nan inf -inf}} {
+                error "garbled measure \"$word\" in ngspice's line \"$line\""
+            }
+        }
+        dict set found $id [list $slew $load] [lrange $words 4 end]
+    }
+    return $found
+}

@@ -1,0 +1,141 @@
+namespace eval char {}
+
+# The runs of one table. An arc run moves one input with the others held, and is kept
+# where an output changes between 0 and 1 or is enabled from high impedance. A run that
+# disables an output is timed apart, and the static table moves every input once in every
+# side state for pin capacitance and input energy, and holds every state for leakage.
+
+proc char::plan {name table slews loads} {
+    set cell [char::cell $name]
+    if {$table ni [char::tables $name]} {
+        error "$name has no table $table (its tables: [join [char::tables $name] {, }])"
+    }
+    set cases {}
+    if {$table eq "static"} {
+        set cases [concat [char::EdgeCases $cell $slews $loads] [char::OutputCases $cell $slews] [char::LeakageCases $cell]]
+    } else {
+        set cases [char::ArcCases $cell $table $slews $loads]
+    }
+    set numbered {}
+    set id 0
+    foreach case $cases {
+        lappend numbered [dict set case id [incr id]]
+    }
+    return $numbered
+}
+
+proc char::Sides {cell pin} {
+    set others [lsearch -all -inline -not -exact [dict get $cell inputs] $pin]
+    return [char::states $others]
+}
+
+proc char::Toggle {cell pin side edge} {
+    set from [expr {$edge eq "rise" ? 0 : 1}]
+    set before [dict merge $side [list $pin $from]]
+    set after [dict merge $side [list $pin [expr {1 - $from}]]]
+    return [list $before [char::outputs $cell $before] [char::outputs $cell $after]]
+}
+
+proc char::ArcCases {cell pin slews loads} {
+    set cases {}
+    foreach side [char::Sides $cell $pin] {
+        foreach edge {rise fall} {
+            lassign [char::Toggle $cell $pin $side $edge] levels before after
+            dict for {output was} $before {
+                set now [dict get $after $output]
+                if {$was eq $now} {
+                    continue
+                }
+                set case [list pin $pin edge $edge levels $levels side $side output $output]
+                if {$now eq "z"} {
+                    lappend cases [dict merge $case [list kind disable from $was slews $slews loads [lrange $loads 0 0]]]
+                    continue
+                }
+                set type [expr {$was eq "z" ? "three_state_enable" : "combinational"}]
+                lappend cases [dict merge $case [list kind arc type $type to [expr {$now ? "rise" : "fall"}] \
+                    pull [expr {$was eq "z" ? 1 - $now : ""}] slews $slews loads $loads]]
+            }
+        }
+    }
+    return $cases
+}
+
+# the grid slew nearest 50 ps, the edge that leads up to a measurement in sign-off
+proc char::CapacitanceSlew {slews} {
+    set best [lindex $slews 0]
+    foreach slew $slews {
+        if {abs($slew - 0.05) < abs($best - 0.05)} {
+            set best $slew
+        }
+    }
+    return $best
+}
+
+# An input edge is quiet where no output moves between 0 and 1 or leaves high impedance.
+# Quiet edges get their energy at every slew, the others only the capacitance run.
+proc char::EdgeCases {cell slews loads} {
+    set cases {}
+    foreach pin [dict get $cell inputs] {
+        foreach side [char::Sides $cell $pin] {
+            foreach edge {rise fall} {
+                lassign [char::Toggle $cell $pin $side $edge] levels before after
+                set quiet 1
+                dict for {output was} $before {
+                    set now [dict get $after $output]
+                    if {$was ne $now && $now ne "z"} {
+                        set quiet 0
+                    }
+                }
+                lappend cases [list kind edge pin $pin edge $edge levels $levels side $side quiet $quiet \
+                    settle $after slews [expr {$quiet ? $slews : [char::CapacitanceSlew $slews]}] \
+                    loads [lrange $loads 0 0]]
+            }
+        }
+    }
+    return $cases
+}
+
+# three-state outputs are driven from outside while their driver is off
+proc char::OutputCases {cell slews} {
+    set cases {}
+    foreach output [dict get $cell outputs] {
+        if {![dict exists $cell three_state $output]} {
+            continue
+        }
+        foreach levels [char::states [dict get $cell inputs]] {
+            if {[dict get [char::outputs $cell $levels] $output] ne "z"} {
+                continue
+            }
+            foreach edge {rise fall} {
+                lappend cases [list kind output output $output edge $edge levels $levels \
+                    slews [char::CapacitanceSlew $slews] loads 0]
+            }
+        }
+    }
+    return $cases
+}
+
+proc char::LeakageCases {cell} {
+    set cases {}
+    foreach levels [char::states [dict get $cell inputs]] {
+        lappend cases [list kind leakage levels $levels]
+    }
+    return $cases
+}
+
+proc char::describe {case} {
+    set text [dict get $case kind]
+    if {[dict exists $case pin]} {
+        append text " [dict get $case pin] [dict get $case edge]"
+    } elseif {[dict exists $case output]} {
+        append text " [dict get $case output] driven [dict get $case edge]"
+    }
+    set side [expr {[dict exists $case side] ? [dict get $case side] : [dict get $case levels]}]
+    if {[dict size $side]} {
+        append text " with"
+        dict for {pin level} $side {
+            append text " $pin=$level"
+        }
+    }
+    return $text
+}

@@ -1,0 +1,377 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here logic.tcl]
+
+namespace eval verilog {
+    variable tokens {}
+    variable at 0
+    variable source ""
+}
+
+# Liberty text as tokens: words, strings, punctuation
+proc verilog::tokenize {text} {
+    set text [regsub -all {/\*.*?\*/} $text " "]
+    set text [regsub -all {\\\n} $text " "]
+    set found {}
+    foreach {whole string punctuation word} [regexp -all -inline {"([^"]*)"|([{}():;,])|([^\s"{}():;,]+)} $text] {
+        if {$punctuation ne ""} {
+            lappend found [list punct $punctuation]
+        } elseif {$word ne ""} {
+            lappend found [list word $word]
+        } else {
+            lappend found [list string $string]
+        }
+    }
+    return $found
+}
+
+# a group is {kind arguments attributes children}
+proc verilog::parse {text path} {
+    variable tokens [tokenize $text]
+    variable at 0
+    variable source $path
+    set group [Group]
+    if {$at < [llength $tokens]} {
+        Garbled "text after the library group"
+    }
+    return $group
+}
+
+proc verilog::Garbled {what} {
+    variable source
+    variable tokens
+    variable at
+    set near [lrange $tokens [expr {max(0, $at - 3)}] [expr {$at + 2}]]
+    error "$source is garbled: $what (near \"[join [lmap token $near {lindex $token 1}]]\")"
+}
+
+proc verilog::Next {} {
+    variable tokens
+    variable at
+    if {$at >= [llength $tokens]} {
+        Garbled "it ends inside a group"
+    }
+    set token [lindex $tokens $at]
+    incr at
+    return $token
+}
+
+proc verilog::Is {token punctuation} {
+    return [expr {[lindex $token 0] eq "punct" && [lindex $token 1] eq $punctuation}]
+}
+
+proc verilog::Expect {punctuation} {
+    set token [Next]
+    if {![Is $token $punctuation]} {
+        Garbled "\"$punctuation\" expected"
+    }
+}
+
+proc verilog::Arguments {} {
+    set found {}
+    Expect (
+    while 1 {
+        set token [Next]
+        if {[Is $token )]} {
+            return $found
+        }
+        if {[Is $token ,]} {
+            continue
+        }
+        if {[lindex $token 0] eq "punct"} {
+            Garbled "unexpected \"[lindex $token 1]\" in a list"
+        }
+        lappend found [lindex $token 1]
+    }
+}
+
+proc verilog::Group {} {
+    set name [Next]
+    if {[lindex $name 0] ne "word"} {
+        Garbled "a group name expected"
+    }
+    set arguments [Arguments]
+    Expect "\{"
+    set attributes {}
+    set children {}
+    while 1 {
+        set token [Next]
+        if {[Is $token "\}"]} {
+            break
+        }
+        if {[lindex $token 0] ne "word"} {
+            Garbled "an attribute expected"
+        }
+        variable tokens
+        variable at
+        set following [lindex $tokens $at]
+        if {[Is $following :]} {
+            incr at
+            set value [Next]
+            if {[lindex $value 0] eq "punct"} {
+                Garbled "attribute [lindex $token 1] has no value"
+            }
+            Expect ";"
+            lappend attributes [list [lindex $token 1] [lindex $value 1]]
+        } elseif {[Is $following (]} {
+            incr at -1
+            set start $at
+            incr at
+            set values [Arguments]
+            if {[Is [lindex $tokens $at] "\{"]} {
+                set at $start
+                lappend children [Group]
+            } else {
+                if {[Is [lindex $tokens $at] ";"]} {
+                    incr at
+                }
+                lappend attributes [list [lindex $token 1] $values]
+            }
+        } else {
+            Garbled "\":\" or \"(\" expected after [lindex $token 1]"
+        }
+    }
+    return [list [lindex $name 1] $arguments $attributes $children]
+}
+
+proc verilog::Attribute {group name {default ""}} {
+    foreach pair [lindex $group 2] {
+        if {[lindex $pair 0] eq $name} {
+            return [lindex $pair 1]
+        }
+    }
+    return $default
+}
+
+proc verilog::Children {group kind} {
+    return [lsearch -all -inline -index 0 -exact [lindex $group 3] $kind]
+}
+
+proc verilog::Numbers {text where} {
+    set found {}
+    foreach word [split [string map {, " "} [join $text " "]]] {
+        if {$word eq ""} {
+            continue
+        }
+        if {![string is double -strict $word]} {
+            error "$where holds \"$word\", which is no number"
+        }
+        lappend found $word
+    }
+    return $found
+}
+
+# nanoseconds per Liberty time unit
+proc verilog::TimeScale {library} {
+    set unit [Attribute $library time_unit 1ns]
+    if {![regexp {^([0-9.]+)\s*(ns|ps)$} $unit - count prefix]} {
+        error "cannot read time_unit \"$unit\""
+    }
+    return [expr {$count * ($prefix eq "ns" ? 1.0 : 1e-3)}]
+}
+
+# the centre entry of a table, with the index values that lead to it
+proc verilog::Centre {library table where} {
+    set template [lindex $table 1 0]
+    set shape {}
+    set point {}
+    foreach axis {1 2} {
+        set index [Attribute $table index_$axis]
+        if {$index eq ""} {
+            foreach other [concat [Children $library lu_table_template]] {
+                if {[lindex $other 1 0] eq $template} {
+                    set index [Attribute $other index_$axis]
+                }
+            }
+        }
+        if {$index eq ""} {
+            break
+        }
+        set values [Numbers $index "$where index_$axis"]
+        set middle [expr {([llength $values] - 1) / 2}]
+        lappend shape [llength $values]
+        lappend point $middle [lindex $values $middle]
+    }
+    set values [Numbers [Attribute $table values] "$where values"]
+    set count 1
+    foreach length $shape {
+        set count [expr {$count * $length}]
+    }
+    if {[llength $values] != $count} {
+        error "$where has [llength $values] values for a table of [join $shape { by }]"
+    }
+    set offset 0
+    foreach {middle -} $point length [lrange [concat $shape 1] 1 end] {
+        set offset [expr {($offset + $middle) * $length}]
+    }
+    return [list [lindex $values $offset] $point]
+}
+
+proc verilog::Delay {value} {
+    return [format %.4f $value]
+}
+
+proc verilog::module {library cell corner} {
+    set name [lindex $cell 1 0]
+    set scale [TimeScale $library]
+    set inputs {}
+    set outputs {}
+    set assigns {}
+    set paths {}
+    set entry {}
+    set disabling 0
+    if {[llength [Children $cell ff]] || [llength [Children $cell latch]] || [llength [Children $cell statetable]]} {
+        error "$name holds storage, which this writer does not model"
+    }
+    foreach pin [Children $cell pin] {
+        set pinname [lindex $pin 1 0]
+        switch [Attribute $pin direction] {
+            input {lappend inputs $pinname}
+            output {lappend outputs $pinname}
+            default {error "$name pin $pinname has direction \"[Attribute $pin direction]\""}
+        }
+    }
+    foreach pin [Children $cell pin] {
+        set pinname [lindex $pin 1 0]
+        if {$pinname ni $outputs} {
+            continue
+        }
+        set function [Attribute $pin function]
+        if {$function eq ""} {
+            error "$name output $pinname has no function"
+        }
+        set expression [logic::verilog [logic::parse $function]]
+        set disabled [Attribute $pin three_state]
+        if {$disabled ne ""} {
+            set expression "[logic::verilog [logic::parse $disabled] 0] ? 1'bz : [logic::verilog [logic::parse $function] 0]"
+        }
+        lappend assigns "    assign $pinname = $expression;"
+
+        set delays {}
+        foreach timing [Children $pin timing] {
+            set related [Attribute $timing related_pin]
+            set type [Attribute $timing timing_type combinational]
+            if {$type ni {combinational three_state_enable three_state_disable}} {
+                error "$name $related to $pinname is $type, which this writer does not model"
+            }
+            foreach edge {rise fall} {
+                set tables [Children $timing cell_$edge]
+                if {![llength $tables]} {
+                    error "$name $related to $pinname has no cell_$edge"
+                }
+                lassign [Centre $library [lindex $tables 0] "$name $related to $pinname cell_$edge"] value point
+                set value [expr {$value * $scale}]
+                set key [expr {$type eq "three_state_disable" ? "off" : $edge}]
+                if {![dict exists $delays $related $key] || $value > [dict get $delays $related $key]} {
+                    dict set delays $related $key $value
+                }
+                if {$type eq "three_state_disable"} {
+                    set disabling 1
+                } else {
+                    set entry $point
+                }
+            }
+        }
+        dict for {related edges} $delays {
+            if {![dict exists $edges rise] || ![dict exists $edges fall]} {
+                error "$name $related to $pinname has a turn-off delay alone"
+            }
+            set values [list [Delay [dict get $edges rise]] [Delay [dict get $edges fall]]]
+            if {[dict exists $edges off]} {
+                lappend values [Delay [dict get $edges off]]
+            }
+            lappend paths "        ($related => $pinname) = ([join $values {, }]);"
+        }
+    }
+
+    set supplies [lmap pin [Children $cell pg_pin] {lindex $pin 1 0}]
+    set signals [concat $inputs $outputs]
+    set lines [list "`celldefine"]
+    if {[llength $signals]} {
+        lappend lines "module $name ([join $signals {, }]"
+        if {[llength $supplies]} {
+            lappend lines "`ifdef USE_POWER_PINS" "    , [join $supplies {, }]" "`endif"
+        }
+    } else {
+        lappend lines "module $name ("
+        if {[llength $supplies]} {
+            lappend lines "`ifdef USE_POWER_PINS" "    [join $supplies {, }]" "`endif"
+        }
+    }
+    lappend lines ");"
+    foreach pin $inputs {
+        lappend lines "    input $pin;"
+    }
+    foreach pin $outputs {
+        lappend lines "    output $pin;"
+    }
+    if {[llength $supplies]} {
+        lappend lines "`ifdef USE_POWER_PINS"
+        foreach pin $supplies {
+            lappend lines "    input $pin;"
+        }
+        lappend lines "`endif"
+    }
+    if {[llength $assigns]} {
+        lappend lines "" {*}$assigns
+    }
+    if {[llength $paths]} {
+        set where {}
+        set axis 0
+        foreach {position value} $entry {
+            lappend where "index_[incr axis] [format %g $value]"
+        }
+        set where [join $where ", "]
+        lappend lines "" "    // cell_rise and cell_fall of $corner at the centre entry of each table ($where)"
+        if {$disabling} {
+            lappend lines "    // turn-off is the larger of the disable arc's cell_rise and cell_fall"
+        }
+        lappend lines "    specify" {*}$paths "    endspecify"
+    }
+    lappend lines "endmodule" "`endcelldefine"
+    return $lines
+}
+
+proc verilog::write_all {path folder} {
+    if {![file isfile $path]} {
+        error "no Liberty $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set library [parse $text $path]
+    if {[lindex $library 0] ne "library"} {
+        error "$path holds no library group"
+    }
+    set corner [lindex $library 1 0]
+    set cells [Children $library cell]
+    if {![llength $cells]} {
+        error "$path holds no cell"
+    }
+    set texts {}
+    foreach cell $cells {
+        set name [lindex $cell 1 0]
+        set lines [list "// generated by char/verilog.tcl from $corner; do not edit" "`timescale 1ns / 1ps" ""]
+        dict set texts $name "[join [concat $lines [module $library $cell $corner]] \n]\n"
+    }
+    file mkdir $folder
+    dict for {name text} $texts {
+        set target [file join $folder $name.v]
+        set draft $target.[pid].tmp
+        set channel [open $draft w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $draft $target
+    }
+    return [dict keys $texts]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh char/verilog.tcl LIBERTY OUTDIR"
+        exit 1
+    }
+    if {[catch {verilog::write_all {*}$argv} problem]} {
+        puts stderr "verilog: $problem"
+        exit 1
+    }
+}
