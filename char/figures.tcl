@@ -29,40 +29,36 @@ proc char::Elementwise {first second operation} {
     }
     set result {}
     foreach one $first other $second {
-        if {[llength $one] > 1 || [llength $other] > 1} {
-            lappend result [char::Elementwise $one $other $operation]
-        } elseif {$operation eq "max"} {
-            lappend result [expr {max($one, $other)}]
-        } else {
-            lappend result [expr {$one + $other}]
+        if {[llength $one] != [llength $other]} {
+            error "tables of different shapes: $first and $second"
         }
+        set row {}
+        foreach a $one b $other {
+            lappend row [expr {$operation eq "max" ? max($a, $b) : $a + $b}]
+        }
+        lappend result $row
     }
     return $result
 }
 
 proc char::Scale {table factor} {
-    return [lmap value $table {
-        if {[llength $value] > 1} {char::Scale $value $factor} else {expr {$value * $factor}}
-    }]
+    return [lmap row $table {lmap value $row {expr {$value * $factor}}}]
 }
 
 # delay and slew in ns, energy in pJ, from one arc run
-proc char::edge_figures {fields slew load vdd} {
-    variable start
-    set ramp [expr {$slew * 1e-9 / 0.6}]
-    set count [expr {[llength $fields] - 6}]
-    if {$count < 0 || $count % 2} {
+proc char::edge_figures {fields load vdd} {
+    if {[llength $fields] < 8 || [llength $fields] % 2} {
         error "an arc run gave [llength $fields] figures"
     }
-    lassign $fields low middle high
-    lassign [lrange $fields end-2 end] before after window
-    set energy [char::Drawn $vdd [lrange $fields 3 end-3] $window]
+    lassign $fields input low middle high
+    lassign [lrange $fields end-3 end] before after from to
+    set energy [char::Drawn $vdd [lrange $fields 4 end-4] [expr {$to - $from}]]
     # the supply that charges the load pays its CV^2 as well
     if {$after > $before} {
         set energy [expr {$energy - $vdd * $load * 1e-12 * ($after - $before)}]
     }
     return [dict create \
-        delay [expr {($middle - ($start + $ramp / 2)) * 1e9}] \
+        delay [expr {($middle - $input) * 1e9}] \
         slew [expr {abs($high - $low) * 1e9}] \
         energy [expr {$energy * 1e12}]]
 }
@@ -76,18 +72,16 @@ proc char::Drawn {vdd pairs window} {
     return $energy
 }
 
-proc char::disable_delay {fields slew} {
-    variable start
-    lassign $fields off on end
-    set ramp [expr {$slew * 1e-9 / 0.6}]
-    return [expr {($off - ($start + $ramp / 2)) * 1e9}]
+proc char::disable_delay {fields} {
+    lassign $fields input off
+    return [expr {($off - $input) * 1e9}]
 }
 
 # pF, from the charge that the ramped source gave over the swing
 proc char::capacitance {fields vdd} {
     lassign $fields charge current
-    set window [lindex $fields end]
-    return [expr {abs($charge - $current * $window) / $vdd * 1e12}]
+    lassign [lrange $fields end-1 end] from to
+    return [expr {abs($charge - $current * ($to - $from)) / $vdd * 1e12}]
 }
 
 proc char::Grid {records case slews loads field vdd} {
@@ -109,13 +103,14 @@ proc char::Grid {records case slews loads field vdd} {
 
 proc char::Figure {case fields slew load field vdd} {
     switch [dict get $case kind] {
-        arc {return [dict get [char::edge_figures $fields $slew $load $vdd] $field]}
-        disable {return [char::disable_delay $fields $slew]}
+        arc {return [dict get [char::edge_figures $fields $load $vdd] $field]}
+        disable {return [char::disable_delay $fields]}
         edge {
             if {$field eq "capacitance"} {
                 return [char::capacitance $fields $vdd]
             }
-            return [expr {[char::Drawn $vdd [lrange $fields 2 end-1] [lindex $fields end]] * 1e12}]
+            lassign [lrange $fields end-1 end] from to
+            return [expr {[char::Drawn $vdd [lrange $fields 2 end-2] [expr {$to - $from}]] * 1e12}]
         }
         output {return [char::capacitance $fields $vdd]}
         leakage {
@@ -133,9 +128,7 @@ proc char::Column {table} {
 }
 
 proc char::Format {table} {
-    return [lmap value $table {
-        if {[llength $value] > 1} {char::Format $value} else {format %.6g $value}
-    }]
+    return [lmap row $table {lmap value $row {format %.6g $value}}]
 }
 
 proc char::arc_figures {cases records slews loads vdd} {
@@ -151,7 +144,7 @@ proc char::arc_figures {cases records slews loads vdd} {
         set key [list [dict get $case output] [dict get $case pin] $type]
         if {$kind eq "disable"} {
             set edge [expr {[dict get $case from] ? "fall" : "rise"}]
-            char::Collect found $key cell_$edge [char::Column [char::Grid $records $case $slews [lrange $loads 0 0] delay $vdd]]
+            char::Collect found $key cell_$edge [char::Grid $records $case $slews [lrange $loads 0 0] delay $vdd]
         } else {
             set edge [dict get $case to]
             char::Collect found $key cell_$edge [char::Grid $records $case $slews $loads delay $vdd]
@@ -165,7 +158,8 @@ proc char::arc_figures {cases records slews loads vdd} {
         lassign $key output related type
         set arc [list pin $output related $related type $type sense [char::Sense $type [dict get $senses $key]]]
         foreach name [lsort [dict keys $tables]] {
-            dict set arc $name [char::Format [char::slowest [dict get $tables $name]]]
+            set table [char::Format [char::slowest [dict get $tables $name]]]
+            dict set arc $name [expr {$type eq "three_state_disable" ? [char::Column $table] : $table}]
         }
         lappend arcs $arc
     }
@@ -212,7 +206,7 @@ proc char::static_figures {cases records slews loads vdd} {
                 if {[dict get $case quiet]} {
                     set when [char::when [dict get $case side]]
                     dict set energies [list $pin $when] $edge \
-                        [char::Format [char::Column [char::Grid $records $case $slews [lrange $loads 0 0] energy $vdd]]]
+                        [char::Column [char::Format [char::Grid $records $case $slews [lrange $loads 0 0] energy $vdd]]]
                 }
             }
             output {

@@ -1,7 +1,10 @@
 namespace eval char {
-    # input edges start here, after the pull on an enabled output has let go
     variable start 5e-11
-    variable pull_release {2e-11 3e-11}
+
+    # An output that is enabled floats at its high-impedance level, is pulled to the other
+    # rail from 0.2 to 1.8 ns and is let go before the edge at 2 ns. Its inner stack nodes
+    # then hold what they took in that time, not their DC level, as in sign-off's runs.
+    variable history {2e-10 1.8e-9 1.9e-9 2e-9}
 
     # window after the input ramp: extra + growth * load, tripled on each retry
     variable extra {arc 3e-10 disable 5e-10 edge 1.5e-9 output 1e-9}
@@ -64,8 +67,10 @@ proc char::write {path text} {
 # write through a temporary name, so that a reader never sees half a file
 proc char::publish {path text} {
     set draft $path.[pid].tmp
-    char::write $draft $text
-    file rename -force $draft $path
+    if {[catch {char::write $draft $text; file rename -force $draft $path} problem]} {
+        file delete $draft
+        error $problem
+    }
 }
 
 proc char::supply_sources {cell vdd} {
@@ -140,19 +145,20 @@ proc char::Powered {cell vdd} {
 
 proc char::control {cell corner cases tries} {
     variable start
-    variable pull_release
+    variable history
     variable extra
     variable growth
     set vdd [dict get [char::corner $corner] vdd]
-    set lines [list .control "let t0 = $start"]
+    set lines [list .control]
     set leakage {}
     foreach case $cases {
-        if {[dict get $case kind] eq "leakage"} {
+        set kind [dict get $case kind]
+        if {$kind eq "leakage"} {
             lappend leakage $case
             continue
         }
         set id [dict get $case id]
-        lappend lines "* case $id: [char::describe $case]"
+        lappend lines "* case $id: [char::describe $case]" "let t0 = $start" "let tfrom = 0"
         dict for {pin level} [dict get $case levels] {
             if {![dict exists $case pin] || $pin ne [dict get $case pin]} {
                 lappend lines [char::Level $pin $level $vdd]
@@ -161,20 +167,18 @@ proc char::control {cell corner cases tries} {
         foreach output [dict get $cell outputs] {
             lappend lines {*}[char::Pull $output 0]
         }
-        set kind [dict get $case kind]
-        switch $kind {
-            arc {
-                if {[dict get $case pull] ne ""} {
-                    set node [char::node [dict get $case output]]
-                    set level [expr {[dict get $case pull] ? $vdd : 0}]
-                    lassign $pull_release on off
-                    lappend lines "alter @vpullg_$node\[pwl\] = \[ 0 1e-3 $on 1e-3 $off 0 \]" \
-                        "alter @vpullv_$node\[pwl\] = \[ 0 $level 1 $level \]"
-                }
-            }
-            disable {
-                lappend lines {*}[char::Pull [dict get $case output] 1 [expr {$vdd / 2.0}]]
-            }
+        if {$kind eq "arc" && [dict get $case pull] ne ""} {
+            set node [char::node [dict get $case output]]
+            set level [expr {[dict get $case pull] ? $vdd : 0}]
+            lassign $history on off from edge
+            set rising [expr {$on + 1e-11}]
+            set falling [expr {$off + 1e-11}]
+            lappend lines "alter @vpullg_$node\[pwl\] = \[ 0 0 $on 0 $rising 1e-3 $off 1e-3 $falling 0 \]" \
+                "alter @vpullv_$node\[pwl\] = \[ 0 $level 1 $level \]" \
+                "let t0 = $edge" "let tfrom = $from"
+        }
+        if {$kind eq "disable"} {
+            lappend lines {*}[char::Pull [dict get $case output] 1 [expr {$vdd / 2.0}]]
         }
         if {$kind eq "output"} {
             set ramped "vpullv_[char::node [dict get $case output]]"
@@ -189,6 +193,7 @@ proc char::control {cell corner cases tries} {
             "foreach load [lmap load [dict get $case loads] {char::farads $load}]" \
             "let ramp = \$slew / 0.6" \
             "let t1 = t0 + ramp" \
+            "let tin = t0 + ramp / 2" \
             "alter @$ramped\[pwl\] = \[ 0 $from \$&t0 $from \$&t1 $to \]"
         foreach output [dict get $cell outputs] {
             lappend lines "alter cload_[char::node $output] = \$load"
@@ -276,6 +281,7 @@ proc char::Settled {cell case vdd} {
     return $lines
 }
 
+# every record ends with the start and end of the window that its charges cover
 proc char::Measures {cell case vdd} {
     set id [dict get $case id]
     set lines {}
@@ -285,6 +291,7 @@ proc char::Measures {cell case vdd} {
         arc {
             set node [char::node [dict get $case output]]
             set edge [dict get $case to]
+            lappend fields {$&tin}
             foreach name {low mid high} share {0.2 0.5 0.8} {
                 lappend lines "meas tran t$name when v($node)=[format %g [expr {$share * $vdd}]] $edge=1"
                 lappend fields "\$&t$name"
@@ -296,17 +303,19 @@ proc char::Measures {cell case vdd} {
                 "let ioff = 0.1 * ion" \
                 "meas tran toff when i(vsense_$node)=\$&ioff cross=LAST" \
                 "let iend = i(vsense_$node)\[length(time) - 1\]"
-            lappend fields {$&toff} {$&ion} {$&iend}
+            lappend fields {$&tin} {$&toff} {$&ion} {$&iend}
             set supplies {}
         }
         edge {
             set node [char::node [dict get $case pin]]
-            lappend lines "meas tran qpin integ i(v$node) from=0 to=\$&tend" "let ipin = i(v$node)\[0\]"
+            lappend lines "meas tran qpin integ i(v$node) from=\$&tfrom to=\$&tend" \
+                "meas tran ipin find i(v$node) at=\$&tfrom"
             lappend fields {$&qpin} {$&ipin}
         }
         output {
             set node [char::node [dict get $case output]]
-            lappend lines "meas tran qpin integ i(vsense_$node) from=0 to=\$&tend" "let ipin = i(vsense_$node)\[0\]"
+            lappend lines "meas tran qpin integ i(vsense_$node) from=\$&tfrom to=\$&tend" \
+                "meas tran ipin find i(vsense_$node) at=\$&tfrom"
             lappend fields {$&qpin} {$&ipin}
             set supplies {}
         }
@@ -315,15 +324,16 @@ proc char::Measures {cell case vdd} {
     foreach port $supplies {
         set node [char::node $port]
         incr at
-        lappend lines "meas tran q$at integ i(v$node) from=0 to=\$&tend" "let i$at = i(v$node)\[0\]"
+        lappend lines "meas tran q$at integ i(v$node) from=\$&tfrom to=\$&tend" \
+            "meas tran i$at find i(v$node) at=\$&tfrom"
         lappend fields "\$&q$at" "\$&i$at"
     }
     if {[dict get $case kind] eq "arc"} {
         set node [char::node [dict get $case output]]
-        lappend lines "let vstart = v($node)\[0\]" "let vend = v($node)\[length(time) - 1\]"
+        lappend lines "meas tran vstart find v($node) at=\$&tfrom" "let vend = v($node)\[length(time) - 1\]"
         lappend fields {$&vstart} {$&vend}
     }
-    lappend fields {$&tend}
+    lappend fields {$&tfrom} {$&tend}
     lappend lines "echo \"rec $id \$slew \$load [join $fields]\""
     return $lines
 }
@@ -356,7 +366,7 @@ proc char::simulate {folder deck} {
     if {![file exists $log]} {
         error "ngspice did not run: $problem"
     }
-    set text "[char::read $log]\n[char::read $messages]"
+    set text "[char::read $messages]\n[char::read $log]"
     set found [char::errors $text]
     if {[llength $found]} {
         error "ngspice failed: [join [lrange $found 0 2] {; }] (see $log)"
