@@ -272,5 +272,5 @@ proc template::finish {ports {wells 1}} {
     save $cell
     cd $here
     gds write build/gds/$cell.gds
-    lef write build/lef/$cell.lef -hide
+    lef write build/lef/$cell.lef
 }

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any design work, with worked cases on the kit's
+own cells. Each finding below keeps its failing case, its severity, the fix
+taken into the plan, and the test or run that covers it. A row whose test is
+not built yet says so, and its part stands in ``signoff/pending``.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - With 10 fF load and 2 fF to a switching neighbour, a correct gated
+       inverter mux peaked at 11 to 13% of VDD and failed a 10% bound on the
+       peak, while the exposed select fault peaked within 1 or 2 points of it.
+     - high
+     - Two runs of the glitch bench: a plain run bounds the excursion (mux at
+       most 10%, a22oi mux at least 50%), and a coupled run with 3 fF judges the
+       offset held 1 ns after the neighbour's edge (at most 5%), with an
+       undriven node that must hold at least 10%. The peak is printed only.
+     - ``benches/glitch.sp`` and the fault ``exposed_sel``: not built yet,
+       rows ``plan:bench:glitch`` and ``plan:fault:exposed_sel``.
+   * - DR-2
+     - ``set_clock_gating_check -high/-low`` on mux2i_1 pins creates no check
+       in OpenSTA 3.1, and the zero-cycle ``set_data_check`` stand-in pairs the
+       wrong edges (-2.36 ns and -2.28 ns on a correct np- stage).
+     - high
+     - The gating commands stay in the user's SDC with values, their missing
+       check is an open row, and the stand-in sets each pin's cycle relation
+       from its -high or -low declaration and launching edge. It is accepted
+       only when the clean slacks equal a hand figure from Liberty within
+       1 ps.
+     - ``sta/run.tcl`` and the fault ``swap_gating``: not built yet, rows
+       ``plan:study:gating`` and ``plan:fault:swap_gating``.
+   * - DR-3
+     - The CI budget reached 57 of 60 minutes on 2 cores without the block's
+       run or the installs, and characterisation at a 1 ps step needed about
+       44 core-minutes.
+     - medium
+     - The block is built once (flow.tcl in wave 1, ORFS from wave 2),
+       transients run with a 10 ps maximum step, searches stop after 8
+       steps, installs have a budget line, and the 2-core column is measured.
+     - Stage times printed by ``make test``; the 2-core run is recorded in
+       ``doc/budget.rst``.
+   * - DR-4
+     - One whole sign-off run let a wave 2 change that broke mux2i_1's LVS
+       still characterise and check every wave 2 cell.
+     - medium
+     - ``make test`` first runs the drawn and models checks on the wave 1 set
+       (``-D set=core``) and stops on failure, then signs off the whole
+       library (``-D set=all``). Each set's cell list is its own file.
+     - ``make test`` stages ``signoff-core`` and ``signoff-all``, run in CI.
+   * - DR-5
+     - With only a falling-edge retimer on the first chain, the block put out
+       each pair second before first.
+     - low
+     - The second chain gets a rising-edge retimer (np-), and an Icarus run of
+       the block netlist checks the bit order.
+     - Block bit-order test: not built yet, row ``plan:block:routed``.
+   * - DR-6
+     - Taps at most 28 um apart with the first at the row start left the end
+       of a 45.12 um row 16.8 um from a tap.
+     - low
+     - Each end of a row lies within 14 um of a tap in that row.
+     - The block's tap-distance test: not built yet, row
+       ``plan:block:routed``. The rule is stated in ``doc/template.rst``.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2-1
+     - Energy taken from the supplies alone omits the charge that S draws
+       from its driver, which is clock load in a serializer. A mux with 4.5 fF
+       on S and 1.5 fF inside against the kit's 3 fF and 2 fF shows a supply
+       ratio of 0.75 but a true ratio of 1.2. On the rising S edge the supply
+       delivers almost nothing but short-circuit current.
+     - high
+     - The comparison bench takes the energy of one S transition as half of
+       the VPWR energy over a full S cycle plus VDD times the charge that S
+       draws on its rising edge, the same way for all three muxes.
+     - ``benches/compare.sp``: not built yet, row ``plan:bench:compare``.
+       ``doc/cells.rst`` reports S capacitance and internal energy apart.
+   * - R2-2
+     - The wave 1 block has no filler. Gaps of one, two and three sites leave
+       n-wells 0.10, 0.58 and 1.06 um apart, under the 1.27 um spacing, and a
+       gap of four sites splits the well and can leave VPB floating.
+     - high
+     - Every gap in the wave 1 block is filled with tap_1, which is one site
+       wide and carries the full well and implants, until fill_1 is drawn.
+     - The routed block: not built yet, row ``plan:block:fill``.

@@ -1,0 +1,60 @@
+# fidmux
+
+fidmux is a standard-cell library for SKY130 (sky130A, transistor level) that
+serves double-data-rate output serializers. Its central cell, `mux2i_1`, is an
+inverting 2:1 multiplexer built from two gated inverters that makes the
+complement of its select inside the cell, so that select and complement can
+never arrive from different clock-tree depths. An AOI22 mux fed that way drives
+its output to the wrong rail when both data inputs are equal and the select
+moves; `mux2i_1` does not. The cells around it are drawn for the lowest
+switching energy reachable at 1.8 V.
+
+## Cells
+
+| cell | function | sites | area (um2) |
+|---|---|---|---|
+| `fidmux__tap_1` | ties the n-well to VPWR and the substrate to VGND | 1 | 1.5984 |
+| `fidmux__inv_1` | Y = !A | 3 | 4.7952 |
+| `fidmux__einv_1` | Z = !A while TE = 1, else high impedance | 5 | 7.992 |
+| `fidmux__mux2i_1` | Y = !(S ? A1 : A0), !S made inside | see `doc/cells.rst` | |
+
+The row template (0.48 x 3.33 um site `fidmux_unit`) is described in
+`doc/template.rst`, the cells and their figures beside the kit's in
+`doc/cells.rst`. Cells of the plan that are not drawn yet are rows of
+`signoff/pending`.
+
+## Use
+
+On a fresh machine, from the repository root:
+
+    make          # schematics, layouts, GDS, LEF, extraction, Liberty, Verilog into build/
+    make test     # unit tests and the whole sign-off; fails when either fails
+
+`make update` copies the rebuilt LEF, Liberty and Verilog over the committed
+views in `lef/`, `lib/` and `verilog/`. CI runs `.ci/run`, which installs its
+Debian packages and calls `make test`.
+
+## Tools
+
+The library is built and judged with the tools of the machine image and the
+PDK in `$PDK_ROOT`:
+
+| tool | used for |
+|---|---|
+| xschem | schematics, netlisted in batch with the kit's xschemrc |
+| Magic | layout (Tcl through `tech/template.tcl`), GDS and LEF |
+| ngspice | characterisation (`char/`) |
+| tclsh 8.6 with tcllib | characteriser, writers, unit tests |
+| Netgen, KLayout, OpenSTA, Yosys, Icarus Verilog | called by `signoff` |
+| `signoff` | the project's sign-off |
+
+`signoff` is the machine's tested sign-off command, configured in
+`signoff/fidmux.toml`. Only its last line `SIGNOFF PASS` means the library is
+signed off. `SIGNOFF OPEN` means that everything that failed is a listed row
+of `signoff/pending`, and CI passes on it. While that list holds a row, no
+release is cut.
+
+## Figures
+
+Every figure in `doc/` names the run that made it. Areas in the table above
+are the LEF sizes of the committed views.
