@@ -25,7 +25,32 @@ proc char::read_table {path} {
     }
     char::CheckNumbers $path [dict get $table slews]
     char::CheckNumbers $path [dict get $table loads]
+    if {[catch {char::CheckFigures $path $table} problem]} {
+        error [expr {[string match "$path is garbled*" $problem] ? $problem : "$path is garbled: $problem"}]
+    }
     return $table
+}
+
+# every figure of the table file is a number
+proc char::CheckFigures {path table} {
+    set groups {}
+    foreach key {arcs power input_power leakage} {
+        if {[dict exists $table $key]} {
+            lappend groups {*}[dict get $table $key]
+        }
+    }
+    foreach group $groups {
+        dict for {key value} $group {
+            if {$key in {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise fall value}} {
+                char::CheckNumbers $path $value
+            }
+        }
+    }
+    if {[dict exists $table capacitance]} {
+        dict for {pin edges} [dict get $table capacitance] {
+            char::CheckNumbers $path [list [dict get $edges rise] [dict get $edges fall]]
+        }
+    }
 }
 
 proc char::CheckNumbers {path values} {
@@ -51,6 +76,14 @@ proc char::lef_area {name} {
 
 proc char::Number {value} {
     return [format %.10f $value]
+}
+
+# leakage of a few fW would keep one digit in ten decimals
+proc char::Leakage {value} {
+    if {$value != 0 && abs($value) < 1e-4} {
+        return [format %.6e $value]
+    }
+    return [char::Number $value]
 }
 
 proc char::Index {values} {
@@ -178,11 +211,11 @@ proc char::CellLines {name cell tables slews loads} {
     set leakage [dict get $static leakage]
     if {[llength [dict get $cell inputs]]} {
         set values [lmap state $leakage {dict get $state value}]
-        lappend lines "        cell_leakage_power : [char::Number [char::Average $values]];"
+        lappend lines "        cell_leakage_power : [char::Leakage [char::Average $values]];"
         foreach state $leakage {
             lappend lines "        leakage_power () \{" \
                 "            when : \"[dict get $state when]\";" \
-                "            value : [char::Number [dict get $state value]];" \
+                "            value : [char::Leakage [dict get $state value]];" \
                 "        \}"
         }
     }

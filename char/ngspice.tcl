@@ -342,7 +342,7 @@ proc char::Measures {cell case vdd} {
 proc char::errors {text} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line]
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line]
                 || [regexp {simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line|^\s*Undefined parameter|Unable to open|No such file or directory|could not find a valid modelname|^Too (few|many) parameters for subcircuit|meas.* failed!} $line]} {
             lappend found [string trim $line]
         }

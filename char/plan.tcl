@@ -31,8 +31,11 @@ proc char::Sides {cell pin} {
 
 proc char::Toggle {cell pin side edge} {
     set from [expr {$edge eq "rise" ? 0 : 1}]
-    set before [dict merge $side [list $pin $from]]
-    set after [dict merge $side [list $pin [expr {1 - $from}]]]
+    set before {}
+    foreach input [dict get $cell inputs] {
+        dict set before $input [expr {$input eq $pin ? $from : [dict get $side $input]}]
+    }
+    set after [dict replace $before $pin [expr {1 - $from}]]
     return [list $before [char::outputs $cell $before] [char::outputs $cell $after]]
 }
 

@@ -1,0 +1,122 @@
+source [file join [file dirname [file normalize [info script]]] char_setup.tcl]
+
+# A switched RC stands in for a cell: 100 kohm up, 50 kohm down, 10 fF inside and the
+# lightest load outside, so each edge is an exponential of known time constant.
+dict set char::cells rc_1 {inputs A outputs Y supplies {VGND VNB VPB VPWR} footprint rc function {Y A}}
+set switched [file join $cases fidmux__rc_1.spice]
+set capacitance 10.5e-15
+
+set folder [scratch rc]
+char::run_table rc_1 tt_025C_1v80 A [file join $folder A] [list netlist $switched slews 0.01 loads 0.0005]
+set table [dict create {*}[join [lsearch -all -inline -not -glob [split [char::read [file join $folder A]] \n] #*] \n]]
+set arc [lindex [dict get $table arcs] 0]
+set power [lindex [dict get $table power] 0]
+
+proc entry {group name} {
+    return [lindex [dict get $group $name] 0 0]
+}
+
+# hand calculations
+
+test rc-1 {rising delay is ln2 RC, with 100 kohm} -body {
+    near [entry $arc cell_rise] [expr {log(2) * 100e3 * $capacitance * 1e9}] 0.01
+} -result 1
+
+test rc-2 {falling delay is ln2 RC, with 50 kohm} -body {
+    near [entry $arc cell_fall] [expr {log(2) * 50e3 * $capacitance * 1e9}] 0.01
+} -result 1
+
+test rc-3 {slews are ln4 RC between 20% and 80%} -body {
+    list [near [entry $arc rise_transition] [expr {log(4) * 100e3 * $capacitance * 1e9}] 0.01] \
+        [near [entry $arc fall_transition] [expr {log(4) * 50e3 * $capacitance * 1e9}] 0.01]
+} -result {1 1}
+
+test rc-4 {the follower is positive unate} -body {
+    dict get $arc sense
+} -result positive_unate
+
+test energy-1 {charging 10 fF to 1.8 V takes 32.4 fJ from the supply, twice the 16.2 fJ stored} -body {
+    set stored [expr {0.5 * 10e-15 * 1.8 * 1.8 * 1e12}]
+    near [entry $power rise_power] [expr {2 * $stored}] 0.02
+} -result 1
+
+test energy-2 {discharging to ground takes nothing from the supply} -body {
+    expr {abs([entry $power fall_power]) < 0.0002}
+} -result 1
+
+# limits and failures
+
+test window-1 {an output that has not settled by the end of the window fails} -body {
+    set folder [scratch window]
+    char::run_table rc_1 tt_025C_1v80 A [file join $folder A] [list netlist $switched slews 0.01 loads 0.0005 tries 1]
+} -returnCodes error -match glob -result {the output had not settled at the end of the simulated window (*after 1 tries) in case 1 (arc A rise)*}
+
+test window-2 {no table is left behind} -body {
+    file exists [file join [scratch window] A]
+} -result 0
+
+test ngspice-1 {an ngspice error fails} -body {
+    set folder [scratch broken]
+    char::run_table inv_1 tt_025C_1v80 A [file join $folder A] \
+        [list netlist [file join $cases fidmux__broken_1.spice] slews 0.01 loads 0.0005]
+} -returnCodes error -match glob -result {ngspice failed: Error: unknown subckt*}
+
+# the command line
+
+proc project {name} {
+    set folder [scratch $name]
+    file mkdir [file join $folder build extracted]
+    file copy [file join $::cases fidmux__inv_1.spice] [file join $folder build extracted]
+    return $folder
+}
+
+test cli-1 {a missing netlist fails and writes nothing} -body {
+    set folder [scratch missing]
+    lassign [cli $folder char.tcl table inv_1 tt_025C_1v80 A out/A] code message
+    list $code $message [file exists [file join $folder out A]]
+} -result {1 {char: no extracted netlist build/extracted/fidmux__inv_1.spice for inv_1 (signoff extract writes it)} 0}
+
+test cli-2 {an unknown corner fails and writes nothing} -body {
+    set folder [project corner]
+    lassign [cli $folder char.tcl table inv_1 tt_025C_1v90 A out/A] code message
+    list $code $message [file exists [file join $folder out A]]
+} -result {1 {char: unknown corner tt_025C_1v90 (known: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95)} 0}
+
+test cli-3 {another kit fails and writes nothing} -setup {
+    set saved $env(PDK)
+    set env(PDK) nokit
+} -body {
+    set folder [project kit]
+    lassign [cli $folder char.tcl table inv_1 tt_025C_1v80 A out/A] code message
+    list $code $message [file exists [file join $folder out A]]
+} -cleanup {
+    set env(PDK) $saved
+} -result {1 {char: kit nokit is not known to the characteriser, which models sky130A only} 0}
+
+proc faked {name log} {
+    global env
+    set folder [project $name]
+    set path $env(PATH)
+    set env(PATH) [file join $::cases fake]:$path
+    set env(FIDMUX_FAKE_LOG) [file join $::cases $log]
+    set result [cli $folder char.tcl table inv_1 tt_025C_1v80 A out/A]
+    set env(PATH) $path
+    unset env(FIDMUX_FAKE_LOG)
+    return [list {*}$result [glob -nocomplain -tails -directory [file join $folder out] *]]
+}
+
+test cli-4 {a garbled measure fails and leaves only the run folder} -body {
+    faked garbled garbled.log
+} -match glob -result {1 {char: garbled measure "6.79.064E-11" in ngspice's line*} A.run}
+
+test cli-5 {a missing measure fails and leaves only the run folder} -body {
+    faked empty empty.log
+} -result {1 {char: ngspice gave no measure for case 1 (arc A rise) at slew 0.01 ns, load 0.0005 pF} A.run}
+
+test cli-6 {the table names of a cell} -body {
+    cli [scratch names] char.tcl tables einv_1
+} -result {0 {static
+A
+TE}}
+
+cleanupTests
