@@ -37,15 +37,10 @@ proc char::farads {picofarads} {
 proc char::ports {path subcircuit} {
     set text [regsub -all {\n\+} [char::read $path] " "]
     foreach line [split $text \n] {
-        if {[string equal -nocase [lindex $line 0] .subckt]
-                && [string equal -nocase [lindex $line 1] $subcircuit]} {
-            set ports {}
-            foreach word [lrange $line 2 end] {
-                if {[string first = $word] < 0} {
-                    lappend ports $word
-                }
-            }
-            return $ports
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt]
+                && [string equal -nocase [lindex $words 1] $subcircuit]} {
+            return [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
         }
     }
     error "$path holds no .subckt $subcircuit"
@@ -187,48 +182,24 @@ proc char::control {cell corner cases tries} {
             set ramped "v[char::node [dict get $case pin]]"
         }
         lassign [expr {[dict get $case edge] eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
-
-        lappend lines "let k = $growth" \
-            "foreach slew [lmap slew [dict get $case slews] {char::seconds $slew}]" \
-            "foreach load [lmap load [dict get $case loads] {char::farads $load}]" \
-            "let ramp = \$slew / 0.6" \
-            "let t1 = t0 + ramp" \
-            "let tin = t0 + ramp / 2" \
-            "alter @$ramped\[pwl\] = \[ 0 $from \$&t0 $from \$&t1 $to \]"
-        foreach output [dict get $cell outputs] {
-            lappend lines "alter cload_[char::node $output] = \$load"
-        }
-        lappend lines "let extra = [dict get $extra $kind] + k * \$load" \
-            "let tend = t1 + extra" \
-            "let tries = 0" \
-            "let done = 0" \
-            "while done = 0" \
-            "tran 1e-12 \$&tend 0 1e-11" \
-            {*}[char::Settled $cell $case $vdd] \
-            "if settled" \
-            "let done = 1" \
-            "else" \
-            "let tries = tries + 1" \
-            "if tries >= $tries" \
-            "let done = 2" \
-            "else" \
-            "destroy all" \
-            "let k = k * 3" \
-            "let extra = extra * 3" \
-            "let tend = t1 + extra" \
-            "end" \
-            "end" \
-            "end" \
-            "if done = 1" \
-            {*}[char::Measures $cell $case $vdd] \
-            "else" \
-            "echo \"unsettled $id \$slew \$load \$&tend\"" \
-            "end" \
-            "destroy all" \
-            "end" \
-            "end"
+        set loads [lmap output [dict get $cell outputs] {
+            string cat "alter cload_[char::node $output] = \$load"
+        }]
+        set sweep [string map [list \
+            @GROWTH@ $growth \
+            @SLEWS@ [lmap slew [dict get $case slews] {char::seconds $slew}] \
+            @LOADS@ [lmap load [dict get $case loads] {char::farads $load}] \
+            @EDGE@ "alter @$ramped\[pwl\] = \[ 0 $from \$&t0 $from \$&t1 $to \]" \
+            @OUTPUTS@ [join $loads "\n"] \
+            @EXTRA@ [dict get $extra $kind] \
+            @SETTLED@ [join [char::Settled $case $vdd] "\n"] \
+            @TRIES@ $tries \
+            @MEASURES@ [join [char::Measures $cell $case $vdd] "\n"] \
+            @ID@ $id] [char::Sweep]]
+        lappend lines {*}[split $sweep \n]
     }
     if {[llength $leakage]} {
+        # the default gmin of 1e-12 S carries more than a stack of hvt devices leaks
         lappend lines "* leakage" "option gmin=1e-15 abstol=1e-15 vntol=1e-7 itl1=1000"
         foreach output [dict get $cell outputs] {
             lappend lines {*}[char::Pull $output 0]
@@ -251,7 +222,51 @@ proc char::control {cell corner cases tries} {
     return $lines
 }
 
-proc char::Settled {cell case vdd} {
+# The window is tripled until the output has settled, and the growth with load is kept
+# for the heavier loads that follow. A run still short after the last try is reported.
+proc char::Sweep {} {
+    return [string trim {
+let k = @GROWTH@
+foreach slew @SLEWS@
+foreach load @LOADS@
+let ramp = $slew / 0.6
+let t1 = t0 + ramp
+let tin = t0 + ramp / 2
+@EDGE@
+@OUTPUTS@
+let extra = @EXTRA@ + k * $load
+let tend = t1 + extra
+let tries = 0
+let done = 0
+while done = 0
+tran 1e-12 $&tend 0 1e-11
+@SETTLED@
+if settled
+let done = 1
+else
+let tries = tries + 1
+if tries >= @TRIES@
+let done = 2
+else
+destroy all
+let k = k * 3
+let extra = extra * 3
+let tend = t1 + extra
+end
+end
+end
+if done = 1
+@MEASURES@
+else
+echo "unsettled @ID@ $slew $load $&tend"
+end
+destroy all
+end
+end
+}]
+}
+
+proc char::Settled {case vdd} {
     set last {[length(time) - 1]}
     set lines [list "let settled = 1"]
     switch [dict get $case kind] {

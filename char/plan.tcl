@@ -1,10 +1,6 @@
 namespace eval char {}
 
-# The runs of one table. An arc run moves one input with the others held, and is kept
-# where an output changes between 0 and 1 or is enabled from high impedance. A run that
-# disables an output is timed apart, and the static table moves every input once in every
-# side state for pin capacitance and input energy, and holds every state for leakage.
-
+# runs of one table, numbered
 proc char::plan {name table slews loads} {
     set cell [char::cell $name]
     if {$table ni [char::tables $name]} {
@@ -39,6 +35,8 @@ proc char::Toggle {cell pin side edge} {
     return [list $before [char::outputs $cell $before] [char::outputs $cell $after]]
 }
 
+# An input edge times an arc where an output moves between 0 and 1 or leaves high
+# impedance. An edge that takes an output to high impedance is timed apart.
 proc char::ArcCases {cell pin slews loads} {
     set cases {}
     foreach side [char::Sides $cell $pin] {

@@ -83,14 +83,15 @@ test cli-2 {an unknown corner fails and writes nothing} -body {
 } -result {1 {char: unknown corner tt_025C_1v90 (known: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95)} 0}
 
 test cli-3 {another kit fails and writes nothing} -setup {
-    set saved $env(PDK)
+    set saved [array get env PDK]
     set env(PDK) nokit
 } -body {
     set folder [project kit]
     lassign [cli $folder char.tcl table inv_1 tt_025C_1v80 A out/A] code message
     list $code $message [file exists [file join $folder out A]]
 } -cleanup {
-    set env(PDK) $saved
+    unset env(PDK)
+    array set env $saved
 } -result {1 {char: kit nokit is not known to the characteriser, which models sky130A only} 0}
 
 proc faked {name log} {
