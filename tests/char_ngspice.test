@@ -44,6 +44,30 @@ test energy-2 {discharging to ground takes nothing from the supply} -body {
     expr {abs([entry $power fall_power]) < 0.0002}
 } -result 1
 
+test energy-3 {an input edge that leaves the output still: 32.4 fJ to charge 10 fF, nothing to discharge it} -body {
+    dict set char::cells charge_1 {inputs {A B} outputs Y supplies {VGND VNB VPB VPWR} footprint charge function {Y B}}
+    set folder [scratch charge]
+    char::run_table charge_1 tt_025C_1v80 static [file join $folder static] \
+        [list netlist [file join $cases fidmux__charge_1.spice] slews 0.05 loads 0.0005]
+    set static [char::read_table [file join $folder static]]
+    set groups [lsearch -all -inline -index 1 -exact [dict get $static input_power] A]
+    lmap group $groups {
+        list [dict get $group when] [near [dict get $group rise] 0.0324 0.02] [expr {abs([dict get $group fall]) < 0.0002}]
+    }
+} -result {{!B 1 1} {B 1 1}}
+
+# The current of tri_1 falls to a tenth when its gate, 100 kohm and 10 fF behind TE,
+# has come down to 0.86 V, so the turn-off is RC ln(1.8 / 0.86) after TE's edge.
+test disable-1 {turn-off follows the gate's RC after the enable falls} -body {
+    dict set char::cells tri_1 {inputs TE outputs Z supplies {VGND VNB VPB VPWR} footprint tri function {Z 1} three_state {Z !TE}}
+    set folder [scratch tri]
+    char::run_table tri_1 tt_025C_1v80 TE [file join $folder TE] \
+        [list netlist [file join $cases fidmux__tri_1.spice] slews 0.01 loads 0.0005]
+    set arcs [dict get [char::read_table [file join $folder TE]] arcs]
+    set disable [lsearch -inline -index 5 -exact $arcs three_state_disable]
+    list [dict get $disable sense] [near [dict get $disable cell_fall] [expr {log(1.8 / 0.86) * 100e3 * 10e-15 * 1e9}] 0.01]
+} -result {negative_unate 1}
+
 # limits and failures
 
 test window-1 {an output that has not settled by the end of the window fails} -body {
