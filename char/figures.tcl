@@ -94,14 +94,14 @@ proc char::Grid {records case slews loads field vdd} {
             if {![dict exists $records $id $key]} {
                 error "ngspice gave no measure for case $id ([char::describe $case]) at slew $slew ns, load $load pF"
             }
-            lappend row [char::Figure $case [dict get $records $id $key] $slew $load $field $vdd]
+            lappend row [char::Figure $case [dict get $records $id $key] $load $field $vdd]
         }
         lappend table $row
     }
     return $table
 }
 
-proc char::Figure {case fields slew load field vdd} {
+proc char::Figure {case fields load field vdd} {
     switch [dict get $case kind] {
         arc {return [dict get [char::edge_figures $fields $load $vdd] $field]}
         disable {return [char::disable_delay $fields]}
@@ -174,10 +174,11 @@ proc char::arc_figures {cases records slews loads vdd} {
     return [list arcs $arcs power $powers]
 }
 
-proc char::Collect {name key table grid} {
-    upvar 1 $name found
-    set tables [expr {[dict exists $found $key $table] ? [dict get $found $key $table] : {}}]
-    dict set found $key $table [linsert $tables end $grid]
+# append to the list at found(key, name)
+proc char::Collect {variable key name value} {
+    upvar 1 $variable found
+    set values [expr {[dict exists $found $key $name] ? [dict get $found $key $name] : {}}]
+    dict set found $key $name [linsert $values end $value]
 }
 
 # pairs of input edge and output edge give the sense
@@ -202,7 +203,7 @@ proc char::static_figures {cases records slews loads vdd} {
                 set edge [dict get $case edge]
                 set grid [char::Grid $records $case [dict get $case slews] [lrange $loads 0 0] capacitance $vdd]
                 set at [lsearch -exact [dict get $case slews] $reference]
-                dict lappend capacitance $pin $edge [lindex $grid $at 0]
+                char::Collect capacitance $pin $edge [lindex $grid $at 0]
                 if {[dict get $case quiet]} {
                     set when [char::when [dict get $case side]]
                     dict set energies [list $pin $when] $edge \
@@ -211,7 +212,7 @@ proc char::static_figures {cases records slews loads vdd} {
             }
             output {
                 set grid [char::Grid $records $case [dict get $case slews] 0 capacitance $vdd]
-                dict lappend capacitance [dict get $case output] [dict get $case edge] [lindex $grid 0 0]
+                char::Collect capacitance [dict get $case output] [dict get $case edge] [lindex $grid 0 0]
             }
             leakage {
                 set watts [lindex [char::Grid $records $case 0 0 leakage $vdd] 0 0]

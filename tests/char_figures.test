@@ -104,6 +104,16 @@ test edge-4 {standing current is taken out over the window} -body {
     expr {abs([dict get [char::edge_figures $fields 0.01 1.8] energy]) < 1e-9}
 } -result 1
 
+test static-1 {a pin's capacitance is the mean over its side states, from charge over swing} -body {
+    set cases {}
+    set records {}
+    foreach id {1 2 3 4} edge {rise rise fall fall} side {0 1 0 1} charge {1.8e-15 3.6e-15 -2.7e-15 -2.7e-15} {
+        lappend cases [list id $id kind edge pin A edge $edge side [list B $side] levels {} quiet 0 slews 0.05 loads 0.0005]
+        dict set records $id [list 5e-11 5e-16] [list $charge 0 0 0 0 1e-9]
+    }
+    dict get [char::static_figures $cases $records {0.05} {0.0005} 1.8] capacitance
+} -result {A {rise 0.0015 fall 0.0015}}
+
 # runs of each table
 
 proc summary {name table} {
