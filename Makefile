@@ -9,6 +9,7 @@ EXTRACTED := $(CELLS:%=build/extracted/fidmux__%.spice)
 
 .PHONY: all views extract characterise update test unit signoff-core signoff-all clean
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: views characterise
 
@@ -16,11 +17,11 @@ views: $(SPICE) $(GDS)
 
 extract: $(EXTRACTED)
 
-build/spice/fidmux__%.spice: cells/%/*.sch cells/%/*.sym tech/netlist.sh
+build/spice/fidmux__%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym tech/netlist.sh
 	tech/netlist.sh $*
 
 # layout, GDS and LEF in one Magic run
-build/gds/fidmux__%.gds build/lef/fidmux__%.lef: cells/%/%.tcl tech/template.tcl
+build/gds/fidmux__%.gds build/lef/fidmux__%.lef: cells/$$*/$$*.tcl tech/template.tcl
 	@mkdir -p build/log
 	echo "source cells/$*/$*.tcl; quit -noprompt" | magic -dnull -noconsole -rcfile $(MAGICRC) > build/log/magic_$*.txt 2>&1
 	@test -s build/gds/fidmux__$*.gds && test -s build/lef/fidmux__$*.lef

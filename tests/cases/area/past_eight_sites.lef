@@ -1,0 +1,6 @@
+VERSION 5.7 ;
+MACRO fidmux__mux2i_1
+  CLASS CORE ;
+  SIZE 3.845 BY 3.330 ;
+END fidmux__mux2i_1
+END LIBRARY
