@@ -11,8 +11,13 @@ namespace eval verilog {
 proc verilog::tokenize {text} {
     set text [regsub -all {/\*.*?\*/} $text " "]
     set text [regsub -all {\\\n} $text " "]
+    set pattern {"([^"]*)"|([{}():;,])|([^\s"{}():;,]+)}
+    set rest [string trim [regsub -all $pattern $text ""]]
+    if {$rest ne ""} {
+        error "stray \"[string range $rest 0 20]\""
+    }
     set found {}
-    foreach {whole string punctuation word} [regexp -all -inline {"([^"]*)"|([{}():;,])|([^\s"{}():;,]+)} $text] {
+    foreach {whole string punctuation word} [regexp -all -inline $pattern $text] {
         if {$punctuation ne ""} {
             lappend found [list punct $punctuation]
         } elseif {$word ne ""} {
@@ -26,7 +31,10 @@ proc verilog::tokenize {text} {
 
 # a group is {kind arguments attributes children}
 proc verilog::parse {text path} {
-    variable tokens [tokenize $text]
+    if {[catch {tokenize $text} found]} {
+        error "$path is garbled: $found"
+    }
+    variable tokens $found
     variable at 0
     variable source $path
     set group [Group]
