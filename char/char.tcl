@@ -21,7 +21,7 @@ proc char::run_table {name corner table outfile {options {}}} {
     set grid_loads [dict get $options loads]
     char::check_grid $grid_slews $grid_loads
     set cell [char::cell $name]
-    set figures [char::corner $corner]
+    set conditions [char::corner $corner]
     char::models $corner
     set cases [char::plan $name $table $grid_slews $grid_loads]
     set netlist [expr {[dict exists $options netlist] ? [dict get $options netlist] : [char::netlist $name]}]
@@ -36,7 +36,7 @@ proc char::run_table {name corner table outfile {options {}}} {
     set text [char::simulate $outfile.run $deck]
     set records [char::records $text $cases [dict get $options tries]]
 
-    set vdd [dict get $figures vdd]
+    set vdd [dict get $conditions vdd]
     if {$table eq "static"} {
         set results [char::static_figures $cases $records $grid_slews $grid_loads $vdd]
     } else {

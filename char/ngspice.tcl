@@ -80,8 +80,8 @@ proc char::supply_sources {cell vdd} {
 proc char::testbench {name cell corner netlist ports title} {
     variable options
     lassign [char::models $corner] models process
-    set figures [char::corner $corner]
-    set vdd [dict get $figures vdd]
+    set conditions [char::corner $corner]
+    set vdd [dict get $conditions vdd]
 
     set expected [concat [dict get $cell inputs] [dict get $cell supplies] [dict get $cell outputs]]
     set upper [lmap port $ports {string toupper $port}]
@@ -92,7 +92,7 @@ proc char::testbench {name cell corner netlist ports title} {
     set lines [list "* $title" \
         ".lib $models $process" \
         ".option seed=1" \
-        ".temp [dict get $figures temp]" \
+        ".temp [dict get $conditions temp]" \
         ".param vdd=$vdd" \
         ".include \"[file normalize $netlist]\"" \
         ".option noinit $options"]
