@@ -10,101 +10,128 @@ proc template::poly_cut {x y px1 py1 px2 py2} {
 
 namespace eval template {
 
-begin mux2i_1 7
+# widths: inverter, select stacks, data devices
+# The left data column (n A1, p A0) holds both its pads and the S strap
+# between the rows, so its two widths add up to 1.58 at most. A0, the input
+# the kit is compared on, gets the wide pfet.
+set inverter_n 0.42
+set inverter_p 0.55
+set select_n 0.5
+set select_p 0.9
+set left_n 0.46
+set left_p 1.12
+set data_n 0.9
+set data_p 0.88
+
+set n_bottom 0.235
+set p_top 3.095
+set n_select [expr {$n_bottom + $select_n}]
+set n_data [expr {$n_bottom + $data_n}]
+set p_select [expr {$p_top - $select_p}]
+set p_data [expr {$p_top - $data_p}]
+set n_left [expr {$n_bottom + $left_n}]
+set p_left [expr {$p_top - $left_p}]
+set a1_left [expr {$n_left + 0.275}]
+set strap [expr {$a1_left + 0.34}]
+set a0_left [expr {$strap + 0.34}]
+
+begin mux2i_1 8
 rails
 wells
 
 # diffusion
-# The inverter devices (0.42 and 0.55) share the rail contact at x = 0.94
-# with the stacks, so the wider stack diffusion starts 0.075 clear of the
-# inverter gate.
-diffusion n 0.335 0.235 3.045 0.655
-diffusion n 0.83 0.235 3.045 0.835
-diffusion p 0.83 2.095 3.045 3.095
-diffusion p 0.335 2.545 3.045 3.095
+# The select gates run straight through both rows, so each data column holds
+# A0 and A1 (p A0 / n A1 on the left, p A1 / n A0 on the right). The stacks
+# step in width halfway between a data gate and a select gate.
+diffusion n 0.335 $n_bottom 0.83 [expr {$n_bottom + $inverter_n}]
+diffusion n 0.83 $n_bottom 1.54 $n_left
+diffusion n 1.54 $n_bottom 2.77 $n_select
+diffusion n 2.77 $n_bottom 3.525 $n_data
+diffusion p 0.335 [expr {$p_top - $inverter_p}] 0.83 $p_top
+diffusion p 0.83 $p_left 1.54 $p_top
+diffusion p 1.54 $p_select 2.77 $p_top
+diffusion p 2.77 $p_data 3.525 $p_top
 
-# gates: inverter, A0, S/sb, sb/S, A1
-# The inverter and data gates sit 0.04 off their tracks, outward from Y,
-# to leave 0.21 of poly spacing beside the split gate pads.
-gate n 0.68 0.235 0.655 0.105 1.5
-gate p 0.68 2.545 3.095 1.5 3.225
-gate n 1.16 0.235 0.835 0.105 1.5
-gate p 1.16 2.095 3.095 1.5 3.225
-gate n 1.68 0.235 0.835 0.105 1.0
-gate p 1.68 2.095 3.095 1.78 3.225
-gate n 2.16 0.235 0.835 0.105 1.0
-gate p 2.16 2.095 3.095 1.78 3.225
-gate n 2.68 0.235 0.835 0.105 1.5
-gate p 2.68 2.095 3.095 1.5 3.225
+# gates: inverter, p A0 / n A1, S, sb, p A1 / n A0
+gate n 0.68 $n_bottom [expr {$n_bottom + $inverter_n}] 0.105 1.5
+gate p 0.68 [expr {$p_top - $inverter_p}] $p_top 1.5 3.225
+gate n 1.16 $n_bottom $n_left 0.105 $a1_left
+gate p 1.16 $p_left $p_top $a0_left 3.225
+gate n 1.92 $n_bottom $n_select 0.105 1.5
+gate p 1.92 $p_select $p_top 1.5 3.225
+gate n 2.38 $n_bottom $n_select 0.105 1.5
+gate p 2.38 $p_select $p_top 1.5 3.225
+gate n 3.16 $n_bottom $n_data 0.105 [expr {$n_data + 0.275}]
+gate p 3.16 $p_data $p_top [expr {$p_data - 0.32}] 3.225
 
 # rails
 contact n 0.94 0.275 0.445
 contact p 0.94 2.74 3.055
 rect locali 0.855 0 1.025 0.525
 rect locali 0.855 2.66 1.025 3.33
-contact n 2.9 0.275 0.445
-contact p 2.9 2.74 3.055
-rect locali 2.815 0 2.985 0.525
-rect locali 2.815 2.66 2.985 3.33
+contact n 3.38 0.275 0.445
+contact p 3.38 2.74 3.055
+rect locali 3.295 0 3.465 0.525
+rect locali 3.295 2.66 3.465 3.33
 
 # sb: inverter output, joined along the left edge
-contact n 0.46 0.335 0.575
-contact p 0.46 2.74 2.995
+contact n 0.46 0.335 [expr {$n_bottom + $inverter_n - 0.08}]
+contact p 0.46 [expr {max(2.74, $p_top - $inverter_p + 0.08)}] 2.995
 rect locali 0.155 0.485 0.545 0.655
 rect locali 0.155 0.485 0.325 3.075
 rect locali 0.155 2.66 0.545 3.075
 
-# S: inverter gate and pin
-# The label stops above the mcon of the S wire, because Magic moves a label
-# that covers a via onto the via.
-poly_cut 0.72 1.125 0.585 0.96 0.855 1.29
-rect locali 0.635 0.84 0.805 2.49
-label_port S locali 0.635 1.82 0.805 2.49 signal input
+# S: pin on the inverter gate, li1 strap between the data pads to the S gate
+poly_cut 0.66 $strap 0.525 [expr {$strap - 0.165}] 0.795 [expr {$strap + 0.165}]
+poly_cut 1.82 $strap 1.685 [expr {$strap - 0.165}] 1.995 [expr {$strap + 0.165}]
+rect locali 0.575 [expr {$strap - 0.165}] 0.805 [expr {$strap + 0.165}]
+rect locali 0.575 [expr {$strap - 0.085}] 1.905 [expr {$strap + 0.085}]
+rect locali 1.735 [expr {$strap - 0.165}] 1.905 [expr {$strap + 0.165}]
+rect locali 0.635 1.2 0.805 1.75
+label_port S locali 0.635 1.2 0.805 1.75 signal input
 
-# A0
-poly_cut 1.1 1.7 0.965 1.535 1.235 1.865
-rect locali 1.015 1.535 1.185 1.865
-pin A0 2 1.21 2.49 input
+# left data pads: A1 below the strap, A0 above
+poly_cut 1.14 $a1_left 1.005 [expr {$a1_left - 0.165}] 1.275 [expr {$a1_left + 0.165}]
+rect locali 0.975 0.84 1.305 [expr {$a1_left + 0.085}]
+poly_cut 1.14 $a0_left 1.005 [expr {$a0_left - 0.165}] 1.275 [expr {$a0_left + 0.165}]
+rect locali 0.975 [expr {$a0_left - 0.085}] 1.305 [expr {$a0_left + 0.085}]
+rect locali 1.115 [expr {$a0_left - 0.085}] 1.305 2.12
+rect locali 1.115 1.95 1.705 2.12
+pin A0 2 [expr {$a0_left - 0.085}] 2.49 input
 
-# A1
-poly_cut 2.74 1.7 2.605 1.535 2.875 1.865
-rect locali 2.655 1.535 2.825 1.865
-pin A1 5 1.535 2.49 input
+# right data pads: A0 below, A1 above
+set a0_y [expr {$n_data + 0.275}]
+set a1_y [expr {$p_data - 0.32}]
+poly_cut 3.46 $a0_y 3.085 [expr {$a0_y - 0.135}] 3.625 [expr {$a0_y + 0.135}]
+rect locali 3.375 [expr {$a0_y - 0.165}] 3.605 [expr {$a0_y + 0.165}]
+poly_cut 3.12 $a1_y 2.955 [expr {$a1_y - 0.135}] 3.285 [expr {$a1_y + 0.135}]
+pin A1 6 0.84 [expr {$a1_y + 0.165}] input
 
-# split gate pads: sb below and S above on the left, S below and sb above
-# on the right
-poly_cut 1.58 1.115 1.445 0.95 1.755 1.28
-rect locali 1.495 0.95 1.665 1.28
-poly_cut 1.58 1.665 1.445 1.5 1.755 1.83
-rect locali 1.495 1.5 1.665 1.83
-poly_cut 2.26 1.115 2.085 0.95 2.395 1.28
-rect locali 2.175 0.95 2.345 1.28
-poly_cut 2.26 1.665 2.085 1.5 2.395 1.83
-rect locali 2.175 1.5 2.345 1.83
+# sb gate pad, li1 up to the sb wire
+set sb_y [expr {$p_select - 0.32}]
+poly_cut 2.5 $sb_y 2.365 [expr {$sb_y - 0.165}] 2.635 [expr {$sb_y + 0.165}]
+rect locali 2.415 [expr {$sb_y - 0.165}] 2.585 2.49
 
-# Y: one li1 strip through the contact column, pin over the p stack
-contact n 1.92 0.335 0.755
-contact p 1.92 2.175 2.995
-rect locali 1.835 0.255 2.005 3.075
-rect locali 1.835 2.32 2.245 2.86
-pin Y 4 2.32 2.86 output
+# Y: one li1 strip through the contact column, which is also the pin
+contact n 2.16 0.335 [expr {$n_select - 0.08}]
+contact p 2.16 [expr {$p_select + 0.08}] 2.995
+pin Y 4 0.255 3.075 output
 
-# S wire: pin to the upper left pad, then down past Y to the lower right pad
-via 0.72 1.665
-wire metal1 0.72 1.665 1.92 1.665 0.14
-via 1.58 1.665 y
-wire metal1 1.92 1.665 1.92 1.115 0.14
-wire metal1 1.92 1.115 2.26 1.115 0.14
-via 2.26 1.115 y
+# A1 wire below the strap
+via 1.14 0.925 y
+wire metal1 1.14 0.925 3.12 0.925 0.14
+via 3.12 0.925 y
 
-# sb wire: along the bottom, then up the right side to the upper right pad
-via 0.46 0.555
-wire metal1 0.46 0.555 2.6 0.555 0.14
-wire metal1 1.58 0.555 1.58 1.115 0.14
-via 1.58 1.115 y
-wire metal1 2.6 0.555 2.6 1.665 0.14
-wire metal1 2.6 1.665 2.26 1.665 0.14
-via 2.26 1.665 y
+# A0 wire over the p stacks, down the right edge
+via 1.62 2.035 y
+wire metal1 1.62 2.035 3.52 2.035 0.14
+wire metal1 3.52 2.035 3.52 $a0_y 0.14
+via 3.52 $a0_y y
+
+# sb wire over the p stacks, clear of the VPWR rail
+via 0.24 2.405
+wire metal1 0.24 2.405 2.5 2.405 0.14
+via 2.5 2.405
 
 finish {A0 A1 S VGND VNB VPB VPWR Y}
 }
