@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 420 -460 0 1 {name=l5 sig_type=std_logic lab=VNB}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l6 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=l7 sig_type=std_logic lab=sb}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 -560 0 0 {name=M3
-W=1.12
+W=1.1
 L=0.15
 nf=1
 mult=1
@@ -53,7 +53,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 680 -560 0 0 {name=l8 sig_type=std_logic lab=A0}
 C {devices/lab_pin.sym} 720 -560 0 1 {name=l9 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 -460 0 0 {name=M4
-W=0.9
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -75,7 +75,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 680 -360 0 0 {name=l14 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 720 -360 0 1 {name=l15 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -260 0 0 {name=M6
-W=0.9
+W=0.8
 L=0.15
 nf=1
 mult=1
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 720 -330 0 1 {name=l18 sig_type=std_logic lab=pd0}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l19 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 720 -430 0 1 {name=l20 sig_type=std_logic lab=Y}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 -560 0 0 {name=M7
-W=0.88
+W=1.06
 L=0.15
 nf=1
 mult=1
@@ -98,7 +98,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 980 -560 0 0 {name=l21 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 1020 -560 0 1 {name=l22 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 -460 0 0 {name=M8
-W=0.9
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -120,7 +120,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 980 -360 0 0 {name=l27 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 1020 -360 0 1 {name=l28 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -260 0 0 {name=M10
-W=0.46
+W=0.68
 L=0.15
 nf=1
 mult=1
