@@ -22,9 +22,9 @@ module fidmux__mux2i_1 (A0, A1, S, Y
 
     // cell_rise and cell_fall of fidmux__tt_025C_1v80 at the centre entry of each table (index_1 0.1224, index_2 0.0094)
     specify
-        (A0 => Y) = (0.2712, 0.1299);
-        (A1 => Y) = (0.2729, 0.1273);
-        (S => Y) = (0.2832, 0.2413);
+        (A0 => Y) = (0.2757, 0.1194);
+        (A1 => Y) = (0.2797, 0.1253);
+        (S => Y) = (0.2773, 0.2206);
     endspecify
 endmodule
 `endcelldefine
