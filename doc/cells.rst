@@ -1,0 +1,89 @@
+Cells
+=====
+
+Full names are ``fidmux__`` followed by the short name. Every cell has the
+supply ports VGND, VNB, VPB and VPWR, except tap_1, which has VGND and VPWR
+only. Devices are ``sky130_fd_pr__nfet_01v8`` and
+``sky130_fd_pr__pfet_01v8_hvt`` with L = 0.15 um.
+
+==========  ===========================================  =====  ===========
+cell        function                                     sites  area (um2)
+==========  ===========================================  =====  ===========
+tap_1       ties the n-well to VPWR, the substrate to    1      1.5984
+            VGND
+inv_1       Y = !A                                       3      4.7952
+einv_1      Z = !A while TE = 1, else high impedance     5      7.9920
+mux2i_1     Y = !(S ? A1 : A0), !S made inside           8      12.7872
+==========  ===========================================  =====  ===========
+
+Devices
+-------
+
+Widths in um. In mux2i_1 and einv_1 the select or enable device sits next to
+the output and the data device at the rail.
+
+=======  ============================================================
+cell     devices
+=======  ============================================================
+inv_1    n 0.65, p 1.00
+einv_1   TE inverter n 0.42, p 0.42. VPWR to Z: p(A) 1.00, p(teb) 1.00.
+         VGND to Z: n(A) 0.65, n(TE) 0.65
+mux2i_1  S inverter n 0.42, p 0.55. Branch 0: p(A0) 1.10, p(S) 0.84,
+         n(A0) 0.80, n(sb) 0.50. Branch 1: p(A1) 1.06, p(sb) 0.84,
+         n(A1) 0.68, n(S) 0.50
+=======  ============================================================
+
+Putting the select devices next to Y keeps the inner stack nodes at their
+rails while S moves with A0 = A1, so an idle select edge charges only the
+gates of S and sb. On schematic netlists this order lowered the select energy
+from 0.76 to 0.65 of the kit's mux and its delays from 1.3 to 1.5 times the
+kit's down to 0.9 to 1.1 times. The layout keeps S and sb apart, because the
+two switch in opposite directions and their coupling counts twice.
+
+Figures beside the kit
+----------------------
+
+The figures below are read from the committed Liberty
+``lib/fidmux__tt_025C_1v80.lib`` (characterisation of 2026-12-19 on the
+netlists of ``signoff extract``) and from the kit's
+``sky130_fd_sc_hd__tt_025C_1v80.lib``. Delays are the slowest arc of the pin at
+an input slew of 0.1224 ns and a load of 9.4 fF (the kit's table is
+interpolated to that load).
+
+mux2i_1 against sky130_fd_sc_hd__mux2i_1:
+
+==========================================  ==========  ===============
+figure                                      mux2i_1     kit mux2i_1
+==========================================  ==========  ===============
+area (um2)                                  12.787      10.010
+S capacitance (fF)                          3.57        4.65
+A0, A1 capacitance (fF)                     3.17, 3.02  2.21, 2.26
+S internal energy per transition, A0 = A1   6.53 to     7.08
+(fJ, mean of rise and fall)                 6.84
+S energy per transition with its driver's   12.3 to     14.6
+charge, C V2 / 2 added (fJ)                 12.6
+S to Y delay, rise / fall (ps)              277 / 221   289 / 183
+A0 to Y delay, rise / fall (ps)             276 / 119   242 / 124
+A1 to Y delay, rise / fall (ps)             280 / 125   254 / 128
+==========================================  ==========  ===============
+
+With its driver's charge counted, one select transition of mux2i_1 costs 0.84
+to 0.86 of the kit's. Its slowest delay is the S fall, 1.21 times the kit's.
+The comparison bench of the plan, which drives both muxes from the same edges,
+is not built yet, so the specification's rows on select energy and delay are
+still open in ``signoff/pending``.
+
+inv_1 and einv_1 against the kit's inv_1 and einvp_1:
+
+==========================  ===========  =========  ===========  ===========
+figure                      inv_1        kit inv_1  einv_1       kit einvp_1
+==========================  ===========  =========  ===========  ===========
+area (um2)                  4.795        3.754      7.992        6.256
+A capacitance (fF)          2.44         2.30       1.99         2.40
+TE capacitance (fF)                                 2.54         2.52
+A to output, rise / fall    144 / 84     120 / 87   228 / 109    184 / 97
+(ps)
+==========================  ===========  =========  ===========  ===========
+
+The cells are taller than the kit's (3.33 um rows against 2.72 um), so they
+are larger in area at the same site count.
