@@ -35,10 +35,11 @@ mux2i_1  S inverter n 0.42, p 0.55. Branch 0: p(A0) 1.10, p(S) 0.84,
 
 Putting the select devices next to Y keeps the inner stack nodes at their
 rails while S moves with A0 = A1, so an idle select edge charges only the
-gates of S and sb. On schematic netlists this order lowered the select energy
-from 0.76 to 0.65 of the kit's mux and its delays from 1.3 to 1.5 times the
-kit's down to 0.9 to 1.1 times. The layout keeps S and sb apart, because the
-two switch in opposite directions and their coupling counts twice.
+gates of S and sb, and a branch that is switched on finds its inner node
+already at the rail. Both the select energy and the select delay were lower
+in this order than with the select devices at the rails. The layout keeps S
+and sb apart, because the two switch in opposite directions and their
+coupling counts twice.
 
 Figures beside the kit
 ----------------------
