@@ -16,7 +16,7 @@ switching energy reachable at 1.8 V.
 | `fidmux__tap_1` | ties the n-well to VPWR and the substrate to VGND | 1 | 1.5984 |
 | `fidmux__inv_1` | Y = !A | 3 | 4.7952 |
 | `fidmux__einv_1` | Z = !A while TE = 1, else high impedance | 5 | 7.992 |
-| `fidmux__mux2i_1` | Y = !(S ? A1 : A0), !S made inside | see `doc/cells.rst` | |
+| `fidmux__mux2i_1` | Y = !(S ? A1 : A0), !S made inside | 8 | 12.7872 |
 
 The row template (0.48 x 3.33 um site `fidmux_unit`) is described in
 `doc/template.rst`, the cells and their figures beside the kit's in
