@@ -30,6 +30,14 @@ namespace eval char {
             inputs {A0 A1 S} outputs Y supplies {VGND VNB VPB VPWR} footprint mux2i
             function {Y !((A0&!S)|(A1&S))}
         }
+        dfp_1 {
+            inputs {D CLK} outputs Q supplies {VGND VNB VPB VPWR} footprint dfp
+            function {Q IQ} ff {state IQ inverse IQ_N clocked_on CLK next_state D}
+        }
+        dfn_1 {
+            inputs {D CLK_N} outputs Q supplies {VGND VNB VPB VPWR} footprint dfn
+            function {Q IQ} ff {state IQ inverse IQ_N clocked_on !CLK_N next_state D}
+        }
     }
 }
 
@@ -46,7 +54,56 @@ proc char::cell {name} {
     if {![dict exists $cells $name]} {
         error "unknown cell $name (known: [join [dict keys $cells] {, }])"
     }
-    return [dict merge {function {} three_state {}} [dict get $cells $name]]
+    return [dict merge {function {} three_state {} ff {}} [dict get $cells $name]]
+}
+
+# the clock of a flip-flop and the level that it takes at the storing edge
+proc char::clock {cell} {
+    set ff [dict get $cell ff]
+    if {![dict size $ff]} {
+        error "the cell has no clock"
+    }
+    set tree [logic::parse [dict get $ff clocked_on]]
+    if {[lindex $tree 0] eq "pin"} {
+        return [list pin [lindex $tree 1] edge rise active 1]
+    }
+    if {[lindex $tree 0] eq "not" && [lindex $tree 1 0] eq "pin"} {
+        return [list pin [lindex $tree 1 1] edge fall active 0]
+    }
+    error "clocked_on \"[dict get $ff clocked_on]\" is neither a pin nor its inverse"
+}
+
+# the pin whose level a flip-flop stores
+proc char::data {cell} {
+    set next [dict get $cell ff next_state]
+    set tree [logic::parse $next]
+    if {[lindex $tree 0] ne "pin" || [lindex $tree 1] ni [dict get $cell inputs]} {
+        error "next_state \"$next\" is no input pin, which the characteriser needs"
+    }
+    return [lindex $tree 1]
+}
+
+# the inputs and, in a flip-flop, the stored state
+proc char::variables {cell} {
+    set found [dict get $cell inputs]
+    if {[dict size [dict get $cell ff]]} {
+        lappend found [dict get $cell ff state]
+    }
+    return $found
+}
+
+# the state after an edge of one pin, from the levels before it
+proc char::next {cell levels pin edge} {
+    set ff [dict get $cell ff]
+    if {![dict size $ff]} {
+        return $levels
+    }
+    set state [dict get $ff state]
+    set clock [char::clock $cell]
+    if {$pin eq [dict get $clock pin] && $edge eq [dict get $clock edge]} {
+        return [dict replace $levels $state [logic::evaluate [dict get $ff next_state] $levels]]
+    }
+    return $levels
 }
 
 # the kit is taken from PDK, as open_pdks sets it
@@ -70,6 +127,10 @@ proc char::models {corner} {
 # outputs of the cell at the given input levels: 0, 1 or z
 proc char::outputs {cell levels} {
     set found {}
+    set ff [dict get $cell ff]
+    if {[dict size $ff]} {
+        dict set levels [dict get $ff inverse] [expr {![dict get $levels [dict get $ff state]]}]
+    }
     foreach output [dict get $cell outputs] {
         if {[dict exists $cell three_state $output]
                 && [logic::evaluate [dict get $cell three_state $output] $levels]} {
@@ -105,6 +166,9 @@ proc char::when {levels} {
 
 proc char::tables {name} {
     set cell [char::cell $name]
+    if {[dict size [dict get $cell ff]]} {
+        return [list static [dict get [char::clock $cell] pin] setup hold width]
+    }
     return [concat static [dict get $cell inputs]]
 }
 

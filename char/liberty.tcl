@@ -17,7 +17,11 @@ proc char::read_table {path} {
             error "$path is garbled: it has no $key"
         }
     }
-    set expected [expr {[dict get $table table] eq "static" ? {capacitance input_power leakage} : {arcs power}}]
+    switch -- [dict get $table table] {
+        static {set expected {capacitance input_power leakage}}
+        setup - hold - width {set expected {constraint_slews constraints}}
+        default {set expected {arcs power}}
+    }
     foreach key $expected {
         if {![dict exists $table $key]} {
             error "$path is garbled: it has no $key"
@@ -25,6 +29,9 @@ proc char::read_table {path} {
     }
     char::CheckNumbers $path [dict get $table slews]
     char::CheckNumbers $path [dict get $table loads]
+    if {[dict exists $table constraint_slews]} {
+        char::CheckNumbers $path [dict get $table constraint_slews]
+    }
     if {[catch {char::CheckFigures $path $table} problem]} {
         error [expr {[string match "$path is garbled*" $problem] ? $problem : "$path is garbled: $problem"}]
     }
@@ -34,14 +41,15 @@ proc char::read_table {path} {
 # every figure of the table file is a number
 proc char::CheckFigures {path table} {
     set groups {}
-    foreach key {arcs power input_power leakage} {
+    foreach key {arcs power input_power leakage constraints} {
         if {[dict exists $table $key]} {
             lappend groups {*}[dict get $table $key]
         }
     }
     foreach group $groups {
         dict for {key value} $group {
-            if {$key in {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise fall value}} {
+            if {$key in {cell_rise cell_fall rise_transition fall_transition rise_power fall_power rise fall value
+                    rise_constraint fall_constraint}} {
                 char::CheckNumbers $path $value
             }
         }
@@ -115,7 +123,7 @@ proc char::Table {indent kind template table slews {loads {}}} {
     return [lmap line $lines {string cat $indent $line}]
 }
 
-proc char::Header {corner slews loads} {
+proc char::Header {corner slews loads {constraint_slews {}}} {
     set conditions [char::corner $corner]
     set vdd [char::Number [dict get $conditions vdd]]
     set temp [char::Number [dict get $conditions temp]]
@@ -177,6 +185,18 @@ proc char::Header {corner slews loads} {
         "        variable_1 : \"input_transition_time\";" \
         "        index_1 ([char::Index $slews]);" \
         "    \}"
+    if {[llength $constraint_slews]} {
+        lappend lines "    lu_table_template (\"constraint_clock_data\") \{" \
+            "        variable_1 : \"related_pin_transition\";" \
+            "        variable_2 : \"constrained_pin_transition\";" \
+            "        index_1 ([char::Index $constraint_slews]);" \
+            "        index_2 ([char::Index $constraint_slews]);" \
+            "    \}" \
+            "    lu_table_template (\"constraint_clock\") \{" \
+            "        variable_1 : \"related_pin_transition\";" \
+            "        index_1 ([char::Index $constraint_slews]);" \
+            "    \}"
+    }
     return $lines
 }
 
@@ -202,11 +222,26 @@ proc char::PgPins {cell} {
     return $lines
 }
 
-proc char::CellLines {name cell tables slews loads} {
+proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
     set static [dict get $tables static]
     set lines [list "    cell (\"fidmux__$name\") \{" \
         "        area : [char::Number [char::lef_area $name]];" \
         "        cell_footprint : \"fidmux__[dict get $cell footprint]\";"]
+    set ff [dict get $cell ff]
+    set clock {}
+    if {[dict size $ff]} {
+        set clock [dict get [char::clock $cell] pin]
+        lappend lines "        ff (\"[dict get $ff state]\",\"[dict get $ff inverse]\") \{" \
+            "            clocked_on : \"[dict get $ff clocked_on]\";" \
+            "            next_state : \"[dict get $ff next_state]\";" \
+            "        \}"
+    }
+    set constraints {}
+    foreach table {setup hold width} {
+        if {[dict exists $tables $table]} {
+            lappend constraints {*}[dict get $tables $table constraints]
+        }
+    }
 
     set leakage [dict get $static leakage]
     if {[llength [dict get $cell inputs]]} {
@@ -224,6 +259,9 @@ proc char::CellLines {name cell tables slews loads} {
     set arcs {}
     set powers {}
     foreach pin [dict get $cell inputs] {
+        if {![dict exists $tables $pin]} {
+            continue
+        }
         set table [dict get $tables $pin]
         lappend arcs {*}[dict get $table arcs]
         lappend powers {*}[dict get $table power]
@@ -231,8 +269,11 @@ proc char::CellLines {name cell tables slews loads} {
     foreach pin [dict get $cell inputs] {
         set capacitance [dict get $static capacitance $pin]
         lappend lines "        pin (\"$pin\") \{" \
-            "            direction : \"input\";" \
-            {*}[char::Capacitance $capacitance] \
+            "            direction : \"input\";"
+        if {$pin eq $clock} {
+            lappend lines "            clock : \"true\";"
+        }
+        lappend lines {*}[char::Capacitance $capacitance] \
             "            max_transition : [char::Number [lindex $slews end]];" \
             "            related_ground_pin : \"VGND\";" \
             "            related_power_pin : \"VPWR\";"
@@ -245,6 +286,20 @@ proc char::CellLines {name cell tables slews loads} {
                 if {[dict exists $group $edge]} {
                     lappend lines {*}[char::Table "                " ${edge}_power energy_slew [dict get $group $edge] $slews]
                 }
+            }
+            lappend lines "            \}"
+        }
+        foreach group $constraints {
+            if {[dict get $group pin] ne $pin} {
+                continue
+            }
+            set template [expr {[dict get $group type] eq "min_pulse_width" ? "constraint_clock" : "constraint_clock_data"}]
+            set data [expr {$template eq "constraint_clock" ? {} : $constraint_slews}]
+            lappend lines "            timing () \{" \
+                "                related_pin : \"[dict get $group related]\";" \
+                "                timing_type : \"[dict get $group type]\";"
+            foreach kind {rise_constraint fall_constraint} {
+                lappend lines {*}[char::Table "                " $kind $template [dict get $group $kind] $constraint_slews $data]
             }
             lappend lines "            \}"
         }
@@ -332,7 +387,20 @@ proc char::write_liberty {corner outfile paths} {
         }
         dict set found $name [dict get $table table] $table
     }
-    set lines [char::Header $corner $slews $loads]
+    set constraint_slews {}
+    foreach name [lsort [dict keys $found]] {
+        dict for {table contents} [dict get $found $name] {
+            if {![dict exists $contents constraint_slews]} {
+                continue
+            }
+            if {$constraint_slews eq ""} {
+                set constraint_slews [dict get $contents constraint_slews]
+            } elseif {[dict get $contents constraint_slews] ne $constraint_slews} {
+                error "table $table of $name has other constraint slews than $constraint_slews"
+            }
+        }
+    }
+    set lines [char::Header $corner $slews $loads $constraint_slews]
     foreach name [lsort [dict keys $found]] {
         set tables [dict get $found $name]
         foreach table [char::tables $name] {
@@ -340,7 +408,7 @@ proc char::write_liberty {corner outfile paths} {
                 error "table $table of $name is missing"
             }
         }
-        lappend lines {*}[char::CellLines $name [char::cell $name] $tables $slews $loads]
+        lappend lines {*}[char::CellLines $name [char::cell $name] $tables $slews $loads $constraint_slews]
     }
     lappend lines "\}"
     file mkdir [file dirname $outfile]

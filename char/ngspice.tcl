@@ -6,12 +6,17 @@ namespace eval char {
     # then hold what they took in that time, not their DC level, as in sign-off's runs.
     variable history {2e-10 1.8e-9 1.9e-9 2e-9}
 
+    # A flip-flop is loaded before its edge at 2 ns. The clock stores the state at 0.1 ns
+    # and takes its own level at 0.8 ns, and the other inputs take theirs at 1.2 ns.
+    variable loading {store 1e-10 clock 8e-10 data 1.2e-9 ramp 2e-11}
+
     # window after the input ramp: extra + growth * load, tripled on each retry
     variable extra {arc 3e-10 disable 5e-10 edge 1.5e-9 output 1e-9}
     variable growth 2e4
     variable tries 5
 
     variable options "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+    variable leaking "gmin=1e-15 abstol=1e-15 vntol=1e-7 itl1=1000"
     variable init {
         set num_threads=1
         set ng_nomodcheck
@@ -121,6 +126,52 @@ proc char::Level {pin level vdd} {
     return "alter @v[char::node $pin]\[pwl\] = \[ 0 $volts 1 $volts \]"
 }
 
+# pwl points of each input that leave a flip-flop in the state of levels before 2 ns
+proc char::Loading {cell levels vdd} {
+    variable loading
+    set clock [char::clock $cell]
+    set state [dict get $cell ff state]
+    set ramp [dict get $loading ramp]
+    set found {}
+    foreach pin [dict get $cell inputs] {
+        set level [dict get $levels $pin]
+        if {$pin eq [dict get $clock pin]} {
+            set active [dict get $clock active]
+            set steps [list 0 [expr {1 - $active}] [dict get $loading store] $active [dict get $loading clock] $level]
+        } elseif {$pin eq [char::data $cell]} {
+            set steps [list 0 [dict get $levels $state] [dict get $loading data] $level]
+        } else {
+            set steps [list 0 $level]
+        }
+        set points {}
+        set was {}
+        foreach {time value} $steps {
+            set volts [expr {$value ? $vdd : 0}]
+            if {$was ne "" && $time > 0} {
+                lappend points [format %.6g $time] $was
+                set time [expr {$time + $ramp}]
+            }
+            lappend points [format %.6g $time] $volts
+            set was $volts
+        }
+        dict set found $pin $points
+    }
+    return $found
+}
+
+# A fresh operating point settles a latch either way, so a flip-flop's leakage is the
+# end of a transient that loads the state and then holds every input for 1 ms. That is a
+# DC figure, so the step may grow to 10 us; the supply currents are within 1% of their
+# DC values after 0.1 ms, and the reading at 0.5 ms must agree within 5%.
+proc char::Settle {cell levels vdd} {
+    set lines {}
+    dict for {pin points} [char::Loading $cell $levels $vdd] {
+        lappend lines "alter @v[char::node $pin]\[pwl\] = \[ $points \]"
+    }
+    lappend lines "tran 1e-9 1e-3 0 1e-5"
+    return $lines
+}
+
 proc char::Pull {output conductance {level 0}} {
     set node [char::node $output]
     return [list "alter @vpullg_$node\[pwl\] = \[ 0 $conductance 1 $conductance \]" \
@@ -140,6 +191,7 @@ proc char::Powered {cell vdd} {
 
 proc char::control {cell corner cases tries} {
     variable start
+    variable leaking
     variable history
     variable extra
     variable growth
@@ -154,8 +206,19 @@ proc char::control {cell corner cases tries} {
         }
         set id [dict get $case id]
         lappend lines "* case $id: [char::describe $case]" "let t0 = $start" "let tfrom = 0"
+        set waves {}
+        if {[dict size [dict get $cell ff]]} {
+            lassign $history on off from edge
+            lappend lines "let t0 = $edge" "let tfrom = $from"
+            set waves [char::Loading $cell [dict get $case levels] $vdd]
+        }
         dict for {pin level} [dict get $case levels] {
-            if {![dict exists $case pin] || $pin ne [dict get $case pin]} {
+            if {[dict exists $case pin] && $pin eq [dict get $case pin]} {
+                continue
+            }
+            if {[dict exists $waves $pin]} {
+                lappend lines "alter @v[char::node $pin]\[pwl\] = \[ [dict get $waves $pin] \]"
+            } elseif {$pin in [dict get $cell inputs]} {
                 lappend lines [char::Level $pin $level $vdd]
             }
         }
@@ -182,6 +245,7 @@ proc char::control {cell corner cases tries} {
             set ramped "v[char::node [dict get $case pin]]"
         }
         lassign [expr {[dict get $case edge] eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
+        set lead [expr {[dict exists $waves [dict get $case pin]] ? [dict get $waves [dict get $case pin]] : "0 $from"}]
         set loads [lmap output [dict get $cell outputs] {
             string cat "alter cload_[char::node $output] = \$load"
         }]
@@ -189,7 +253,7 @@ proc char::control {cell corner cases tries} {
             @GROWTH@ $growth \
             @SLEWS@ [lmap slew [dict get $case slews] {char::seconds $slew}] \
             @LOADS@ [lmap load [dict get $case loads] {char::farads $load}] \
-            @EDGE@ "alter @$ramped\[pwl\] = \[ 0 $from \$&t0 $from \$&t1 $to \]" \
+            @EDGE@ "alter @$ramped\[pwl\] = \[ $lead \$&t0 $from \$&t1 $to \]" \
             @OUTPUTS@ [join $loads "\n"] \
             @EXTRA@ [dict get $extra $kind] \
             @SETTLED@ [join [char::Settled $case $vdd] "\n"] \
@@ -200,20 +264,37 @@ proc char::control {cell corner cases tries} {
     }
     if {[llength $leakage]} {
         # the default gmin of 1e-12 S carries more than a stack of hvt devices leaks
-        lappend lines "* leakage" "option gmin=1e-15 abstol=1e-15 vntol=1e-7 itl1=1000"
+        lappend lines "* leakage" "option $leaking"
         foreach output [dict get $cell outputs] {
             lappend lines {*}[char::Pull $output 0]
         }
         foreach case $leakage {
-            dict for {pin level} [dict get $case levels] {
-                lappend lines [char::Level $pin $level $vdd]
-            }
             set fields {}
             set at 0
-            lappend lines op
+            if {[dict size [dict get $cell ff]]} {
+                lappend lines {*}[char::Settle $cell [dict get $case levels] $vdd]
+                set last {[length(time) - 1]}
+            } else {
+                dict for {pin level} [dict get $case levels] {
+                    lappend lines [char::Level $pin $level $vdd]
+                }
+                lappend lines op
+                set last ""
+            }
             foreach port [char::Powered $cell $vdd] {
-                lappend lines "let i[incr at] = i(v[char::node $port])"
+                lappend lines "let i[incr at] = i(v[char::node $port])$last"
                 lappend fields "\$&i$at"
+            }
+            # a flip-flop's record goes on with the early currents and the outputs
+            if {$last ne ""} {
+                foreach port [char::Powered $cell $vdd] {
+                    lappend lines "meas tran i[incr at] find i(v[char::node $port]) at=5e-4"
+                    lappend fields "\$&i$at"
+                }
+                foreach output [dict get $cell outputs] {
+                    lappend lines "let i[incr at] = v([char::node $output])$last"
+                    lappend fields "\$&i$at"
+                }
             }
             lappend lines "echo \"rec [dict get $case id] 0 0 [join $fields]\"" "destroy all"
         }
@@ -365,13 +446,18 @@ proc char::errors {text} {
     return $found
 }
 
-proc char::simulate {folder deck} {
+# the run folder: the deck and the settings that ngspice reads at its start
+proc char::Prepare {folder deck} {
     variable init
-    global env
     file mkdir $folder
     set lines [concat [list "* generated by char/char.tcl"] [lmap line [split [string trim $init] \n] {string trim $line}]]
     char::write [file join $folder .spiceinit] "[join $lines \n]\n"
     char::write [file join $folder deck.sp] "[join $deck \n]\n.end\n"
+}
+
+proc char::simulate {folder deck} {
+    global env
+    char::Prepare $folder $deck
     set log [file join $folder ngspice.log]
     set messages [file join $folder ngspice.err]
     set here [pwd]

@@ -1,13 +1,19 @@
 namespace eval char {}
 
 # runs of one table, numbered
-proc char::plan {name table slews loads} {
+proc char::plan {name table slews loads {steps {}}} {
+    variable constraint_slews
+    if {![llength $steps]} {
+        set steps $constraint_slews
+    }
     set cell [char::cell $name]
     if {$table ni [char::tables $name]} {
         error "$name has no table $table (its tables: [join [char::tables $name] {, }])"
     }
     set cases {}
-    if {$table eq "static"} {
+    if {$table in {setup hold width}} {
+        set cases [char::ConstraintCases $cell $table $steps]
+    } elseif {$table eq "static"} {
         set cases [concat [char::EdgeCases $cell $slews $loads] [char::OutputCases $cell $slews] [char::LeakageCases $cell]]
     } else {
         set cases [char::ArcCases $cell $table $slews $loads]
@@ -21,18 +27,26 @@ proc char::plan {name table slews loads} {
 }
 
 proc char::Sides {cell pin} {
-    set others [lsearch -all -inline -not -exact [dict get $cell inputs] $pin]
+    set others [lsearch -all -inline -not -exact [char::variables $cell] $pin]
     return [char::states $others]
 }
 
 proc char::Toggle {cell pin side edge} {
     set from [expr {$edge eq "rise" ? 0 : 1}]
     set before {}
-    foreach input [dict get $cell inputs] {
+    foreach input [char::variables $cell] {
         dict set before $input [expr {$input eq $pin ? $from : [dict get $side $input]}]
     }
-    set after [dict replace $before $pin [expr {1 - $from}]]
+    set after [dict replace [char::next $cell $before $pin $edge] $pin [expr {1 - $from}]]
     return [list $before [char::outputs $cell $before] [char::outputs $cell $after]]
+}
+
+# a flip-flop's output moves only at the storing edge of its clock
+proc char::ArcType {cell pin was} {
+    if {[dict size [dict get $cell ff]] && $pin eq [dict get [char::clock $cell] pin]} {
+        return [expr {[dict get [char::clock $cell] edge] eq "rise" ? "rising_edge" : "falling_edge"}]
+    }
+    return [expr {$was eq "z" ? "three_state_enable" : "combinational"}]
 }
 
 # An input edge times an arc where an output moves between 0 and 1 or leaves high
@@ -52,9 +66,11 @@ proc char::ArcCases {cell pin slews loads} {
                     lappend cases [dict merge $case [list kind disable from $was slews $slews loads [lrange $loads 0 0]]]
                     continue
                 }
-                set type [expr {$was eq "z" ? "three_state_enable" : "combinational"}]
+                set type [char::ArcType $cell $pin $was]
+                # a flip-flop's output is pulled while it is loaded, so that heavy loads start settled
+                set pulled [expr {$was eq "z" || [dict size [dict get $cell ff]]}]
                 lappend cases [dict merge $case [list kind arc type $type to [expr {$now ? "rise" : "fall"}] \
-                    pull [expr {$was eq "z" ? 1 - $now : ""}] slews $slews loads $loads]]
+                    pull [expr {$pulled ? 1 - $now : ""}] slews $slews loads $loads]]
             }
         }
     }
@@ -118,14 +134,61 @@ proc char::OutputCases {cell slews} {
 
 proc char::LeakageCases {cell} {
     set cases {}
-    foreach levels [char::states [dict get $cell inputs]] {
-        lappend cases [list kind leakage levels $levels]
+    foreach levels [char::states [char::variables $cell]] {
+        set case [list kind leakage levels $levels]
+        if {[dict size [dict get $cell ff]]} {
+            dict set case held [char::outputs $cell $levels]
+        }
+        lappend cases $case
+    }
+    return $cases
+}
+
+# Setup and hold are searched for each edge of each data pin, and pulse widths for
+# both levels of the clock, each storing either value.
+proc char::ConstraintCases {cell table constraint_slews} {
+    set clock [char::clock $cell]
+    set related [dict get $clock pin]
+    set cases {}
+    if {$table eq "width"} {
+        foreach level {high low} {
+            foreach slew $constraint_slews {
+                foreach value {1 0} {
+                    lappend cases [list kind width pin $related level $level related $related \
+                        clock_slew $slew value $value]
+                }
+            }
+        }
+        return $cases
+    }
+    foreach pin [dict get $cell inputs] {
+        if {$pin eq $related} {
+            continue
+        }
+        foreach edge {rise fall} {
+            # the data edge that a hold search moves comes after the clock, away from the stored value
+            set value [expr {($edge eq "rise") == ($table eq "setup")}]
+            foreach clock_slew $constraint_slews {
+                foreach data_slew $constraint_slews {
+                    lappend cases [list kind $table pin $pin edge $edge related $related \
+                        clock_slew $clock_slew data_slew $data_slew value $value]
+                }
+            }
+        }
     }
     return $cases
 }
 
 proc char::describe {case} {
     set text [dict get $case kind]
+    if {[dict exists $case clock_slew]} {
+        append text " [dict get $case pin] " [expr {[dict exists $case edge] ? [dict get $case edge] : [dict get $case level]}]
+        append text " storing [dict get $case value] at clock slew [dict get $case clock_slew] ns"
+        if {[dict exists $case data_slew]} {
+            append text ", data slew [dict get $case data_slew] ns"
+        }
+        return $text
+    }
     if {[dict exists $case pin]} {
         append text " [dict get $case pin] [dict get $case edge]"
     } elseif {[dict exists $case output]} {

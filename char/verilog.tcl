@@ -227,9 +227,10 @@ proc verilog::module {library cell corner} {
     set paths {}
     set entry {}
     set disabling 0
-    if {[llength [Children $cell ff]] || [llength [Children $cell latch]] || [llength [Children $cell statetable]]} {
-        error "$name holds storage, which this writer does not model"
+    if {[llength [Children $cell latch]] || [llength [Children $cell statetable]] || [llength [Children $cell ff]] > 1} {
+        error "$name holds storage other than one ff group, which this writer does not model"
     }
+    set storage [Storage $name [lindex [Children $cell ff] 0]]
     foreach pin [Children $cell pin] {
         set pinname [lindex $pin 1 0]
         switch [Attribute $pin direction] {
@@ -258,7 +259,12 @@ proc verilog::module {library cell corner} {
         foreach timing [Children $pin timing] {
             set related [Attribute $timing related_pin]
             set type [Attribute $timing timing_type combinational]
-            if {$type ni {combinational three_state_enable three_state_disable}} {
+            if {$type in {rising_edge falling_edge}} {
+                if {![dict size $storage] || $related ne [dict get $storage clock]
+                        || ($type eq "rising_edge") != ([dict get $storage edge] eq "posedge")} {
+                    error "$name $related to $pinname is $type, which does not fit its ff group"
+                }
+            } elseif {$type ni {combinational three_state_enable three_state_disable}} {
                 error "$name $related to $pinname is $type, which this writer does not model"
             }
             foreach edge {rise fall} {
@@ -287,9 +293,14 @@ proc verilog::module {library cell corner} {
             if {[dict exists $edges off]} {
                 lappend values [Delay [dict get $edges off]]
             }
-            lappend paths "        ($related => $pinname) = ([join $values {, }]);"
+            if {[dict size $storage] && $related eq [dict get $storage clock]} {
+                lappend paths "        ([dict get $storage edge] $related => ($pinname +: [dict get $storage data])) = ([join $values {, }]);"
+            } else {
+                lappend paths "        ($related => $pinname) = ([join $values {, }]);"
+            }
         }
     }
+    lassign [Checks $library $cell $storage $scale] checks checked
 
     set supplies [lmap pin [Children $cell pg_pin] {lindex $pin 1 0}]
     set signals [concat $inputs $outputs]
@@ -319,6 +330,18 @@ proc verilog::module {library cell corner} {
         }
         lappend lines "`endif"
     }
+    if {[dict size $storage]} {
+        set state [dict get $storage state]
+        lappend lines "" "    reg $state;"
+        if {[dict get $storage inverse] ne ""} {
+            lappend lines "    wire [dict get $storage inverse];"
+        }
+        lappend lines "" "    always @([dict get $storage edge] [dict get $storage clock])" \
+            "        $state <= [dict get $storage next];"
+        if {[dict get $storage inverse] ne ""} {
+            lappend lines "    assign [dict get $storage inverse] = ~$state;"
+        }
+    }
     if {[llength $assigns]} {
         lappend lines "" {*}$assigns
     }
@@ -333,10 +356,112 @@ proc verilog::module {library cell corner} {
         if {$disabling} {
             lappend lines "    // turn-off is the larger of the disable arc's cell_rise and cell_fall"
         }
-        lappend lines "    specify" {*}$paths "    endspecify"
+    }
+    if {[llength $checks]} {
+        if {![llength $paths]} {
+            lappend lines ""
+        }
+        lappend lines {*}$checked
+    }
+    if {[llength $paths] || [llength $checks]} {
+        lappend lines "    specify" {*}$paths {*}$checks "    endspecify"
     }
     lappend lines "endmodule" "`endcelldefine"
     return $lines
+}
+
+# the ff group as {state inverse clock edge data next}, or nothing
+proc verilog::Storage {name group} {
+    if {$group eq ""} {
+        return {}
+    }
+    lassign [lindex $group 1] state inverse
+    set clocked [Attribute $group clocked_on]
+    set next [Attribute $group next_state]
+    if {$state eq "" || $clocked eq "" || $next eq ""} {
+        error "$name has an ff group without its variable, clocked_on or next_state"
+    }
+    set tree [logic::parse $clocked]
+    if {[lindex $tree 0] eq "pin"} {
+        set edge posedge
+        set clock [lindex $tree 1]
+    } elseif {[lindex $tree 0] eq "not" && [lindex $tree 1 0] eq "pin"} {
+        set edge negedge
+        set clock [lindex $tree 1 1]
+    } else {
+        error "$name is clocked on \"$clocked\", which is neither a pin nor its inverse"
+    }
+    set tree [logic::parse $next]
+    set data [expr {[lindex $tree 0] eq "pin" ? [lindex $tree 1] : [lindex [logic::pins $tree] 0]}]
+    return [dict create state $state inverse $inverse clock $clock edge $edge data $data \
+        next [logic::verilog $tree]]
+}
+
+# $setuphold for each edge of each constrained input and $width for each level of the
+# clock, with the centre entry of each table; also the comment lines that say so
+proc verilog::Checks {library cell storage scale} {
+    set name [lindex $cell 1 0]
+    set checks {}
+    set comments {}
+    set found {}
+    foreach pin [Children $cell pin] {
+        set pinname [lindex $pin 1 0]
+        foreach timing [Children $pin timing] {
+            set type [Attribute $timing timing_type]
+            if {![regexp {^(setup|hold)_(rising|falling)$|^min_pulse_width$} $type - check edge]} {
+                continue
+            }
+            set related [Attribute $timing related_pin]
+            if {![dict size $storage] || $related ne [dict get $storage clock]} {
+                error "$name $pinname has a $type check against $related, which is not its clock"
+            }
+            foreach kind {rise_constraint fall_constraint} {
+                set tables [Children $timing $kind]
+                if {![llength $tables]} {
+                    error "$name $pinname $type has no $kind"
+                }
+                set where "$name $pinname $type $kind"
+                lassign [Centre $library [lindex $tables 0] $where] value point
+                set key [expr {$type eq "min_pulse_width" ? "width" : $check}]
+                dict set found $pinname $key $kind [format %.10g [expr {$value * $scale}]]
+                dict set found $pinname $key point $point
+                if {$key ne "width" && ($edge eq "rising") != ([dict get $storage edge] eq "posedge")} {
+                    error "$where is taken on the other edge than the ff group's"
+                }
+            }
+        }
+    }
+    dict for {pinname kinds} $found {
+        if {[dict exists $kinds width]} {
+            set point [dict get $kinds width point]
+            lappend comments "    // \$width of $pinname: [Axes $point] of min_pulse_width, high from rise_constraint and low from fall_constraint"
+            lappend checks "        \$width(posedge $pinname, [dict get $kinds width rise_constraint]);" \
+                "        \$width(negedge $pinname, [dict get $kinds width fall_constraint]);"
+        }
+        if {[dict exists $kinds setup] != [dict exists $kinds hold]} {
+            error "$name $pinname has [expr {[dict exists $kinds setup] ? "a setup without a hold" : "a hold without a setup"}]"
+        }
+        if {[dict exists $kinds setup]} {
+            set point [dict get $kinds setup point]
+            lappend comments "    // \$setuphold of $pinname: [Axes $point] of the setup and hold tables, posedge from rise_constraint and negedge from fall_constraint"
+            set clock "[dict get $storage edge] [dict get $storage clock]"
+            foreach edge {posedge negedge} kind {rise_constraint fall_constraint} {
+                lappend checks "        \$setuphold($clock, $edge $pinname,\
+                    [dict get $kinds setup $kind], [dict get $kinds hold $kind]);"
+            }
+        }
+    }
+    return [list $checks $comments]
+}
+
+# the index values of a centre entry as words
+proc verilog::Axes {point} {
+    set words {}
+    set axis 0
+    foreach {position value} $point {
+        lappend words "index_[incr axis] [format %g $value]"
+    }
+    return "the centre entry ([join $words {, }])"
 }
 
 proc verilog::write_all {path folder} {
