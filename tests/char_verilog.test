@@ -81,4 +81,85 @@ test verilog-8 {the command line names its inputs} -body {
     list $code $message
 } -result {1 {usage: tclsh char/verilog.tcl LIBERTY OUTDIR}}
 
+# flip-flops
+
+set flops [file join $cases flop.lib]
+
+# the centre of each constraint table of a Liberty, read as plain text: the fifth of nine
+# values, or the second of three
+proc centres {path} {
+    set found {}
+    foreach body [lrange [split [string map [list "cell (" \x01] [char::read $path]] \x01] 1 end] {
+        regexp {^"(\w+)"} $body - cell
+        foreach {- type rise fall} [regexp -all -inline {timing_type : "(\w+)";\s*rise_constraint \("\w+"\) \{\s*values \(([^;]*)\);\s*\}\s*fall_constraint \("\w+"\) \{\s*values \(([^;]*)\);} $body] {
+            foreach kind {rise fall} {
+                set values [regexp -all -inline {[-0-9.]+} [set $kind]]
+                dict set found $cell $type $kind [lindex $values [expr {[llength $values] / 2}]]
+            }
+        }
+    }
+    return $found
+}
+
+test flop-1 {each flip-flop of a small Liberty gives the expected module} -body {
+    set folder [scratch flop]
+    verilog::write_all $flops $folder
+    lmap name {fidmux__dfp_1 fidmux__dfn_1} {
+        expr {[char::read [file join $folder $name.v]] eq [char::read [file join $expected $name.v]]}
+    }
+} -result {1 1}
+
+test flop-2 {$setuphold and $width take the centre entries of the Liberty's tables} -body {
+    set folder [scratch centres]
+    verilog::write_all $flops $folder
+    set centres [centres $flops]
+    set found {}
+    foreach name {fidmux__dfp_1 fidmux__dfn_1} edge {rising falling} {
+        set text [char::read [file join $folder $name.v]]
+        regexp {\$setuphold\(\w+ \w+, posedge D, ([-0-9.]+), ([-0-9.]+)\);} $text - setup_rise hold_rise
+        regexp {\$setuphold\(\w+ \w+, negedge D, ([-0-9.]+), ([-0-9.]+)\);} $text - setup_fall hold_fall
+        regexp {\$width\(posedge \w+, ([-0-9.]+)\);} $text - high
+        regexp {\$width\(negedge \w+, ([-0-9.]+)\);} $text - low
+        lappend found [expr {$setup_rise == [dict get $centres $name setup_$edge rise]
+            && $setup_fall == [dict get $centres $name setup_$edge fall]
+            && $hold_rise == [dict get $centres $name hold_$edge rise]
+            && $hold_fall == [dict get $centres $name hold_$edge fall]
+            && $high == [dict get $centres $name min_pulse_width rise]
+            && $low == [dict get $centres $name min_pulse_width fall]}]
+    }
+    list $found [dict get $centres fidmux__dfp_1 hold_rising rise] [dict get $centres fidmux__dfn_1 setup_falling fall]
+} -result {{1 1} -0.0352 0.0925}
+
+test flop-3 {dfp_1 stores on the rising edge and dfn_1 on the falling edge} -body {
+    set folder [scratch store]
+    verilog::write_all $flops $folder
+    set bench [file join $folder bench.v]
+    char::write $bench {
+module bench;
+    reg d, clk;
+    wire p, n;
+    fidmux__dfp_1 rising (.D(d), .CLK(clk), .Q(p));
+    fidmux__dfn_1 falling (.D(d), .CLK_N(clk), .Q(n));
+    initial begin
+        d = 0; clk = 1; #5 clk = 0; #5 $write("%b%b ", p, n);
+        d = 1; #5 $write("%b%b ", p, n);
+        clk = 1; #5 $write("%b%b ", p, n);
+        clk = 0; #5 $write("%b%b ", p, n);
+        d = 0; #5 clk = 1; #5 $display("%b%b", p, n);
+    end
+endmodule
+}
+    set files [list $bench [file join $folder fidmux__dfp_1.v] [file join $folder fidmux__dfn_1.v]]
+    exec iverilog -g2012 -o [file join $folder bench.vvp] {*}$files
+    exec iverilog -g2012 -DUSE_POWER_PINS -o [file join $folder powered.vvp] {*}$files
+    string trim [exec vvp -n [file join $folder bench.vvp]]
+} -result {00 00 10 11 01}
+
+test flop-4 {a setup without its hold fails} -body {
+    set folder [scratch lonely]
+    set path [file join $folder lonely.lib]
+    char::write $path [string map {hold_rising setup_rising} [char::read $flops]]
+    verilog::write_all $path [file join $folder out]
+} -returnCodes error -result {fidmux__dfp_1 D has a setup without a hold}
+
 cleanupTests
