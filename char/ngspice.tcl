@@ -205,12 +205,16 @@ proc char::control {cell corner cases tries} {
             continue
         }
         set id [dict get $case id]
-        lappend lines "* case $id: [char::describe $case]" "let t0 = $start" "let tfrom = 0"
+        lassign $history on off from edge
         set waves {}
+        set pulled [expr {$kind eq "arc" && [dict get $case pull] ne ""}]
         if {[dict size [dict get $cell ff]]} {
-            lassign $history on off from edge
-            lappend lines "let t0 = $edge" "let tfrom = $from"
             set waves [char::Loading $cell [dict get $case levels] $vdd]
+        }
+        if {$pulled || [dict size $waves]} {
+            lappend lines "* case $id: [char::describe $case]" "let t0 = $edge" "let tfrom = $from"
+        } else {
+            lappend lines "* case $id: [char::describe $case]" "let t0 = $start" "let tfrom = 0"
         }
         dict for {pin level} [dict get $case levels] {
             if {[dict exists $case pin] && $pin eq [dict get $case pin]} {
@@ -225,15 +229,13 @@ proc char::control {cell corner cases tries} {
         foreach output [dict get $cell outputs] {
             lappend lines {*}[char::Pull $output 0]
         }
-        if {$kind eq "arc" && [dict get $case pull] ne ""} {
+        if {$pulled} {
             set node [char::node [dict get $case output]]
             set level [expr {[dict get $case pull] ? $vdd : 0}]
-            lassign $history on off from edge
             set rising [expr {$on + 1e-11}]
             set falling [expr {$off + 1e-11}]
             lappend lines "alter @vpullg_$node\[pwl\] = \[ 0 0 $on 0 $rising 1e-3 $off 1e-3 $falling 0 \]" \
-                "alter @vpullv_$node\[pwl\] = \[ 0 $level 1 $level \]" \
-                "let t0 = $edge" "let tfrom = $from"
+                "alter @vpullv_$node\[pwl\] = \[ 0 $level 1 $level \]"
         }
         if {$kind eq "disable"} {
             lappend lines {*}[char::Pull [dict get $case output] 1 [expr {$vdd / 2.0}]]
@@ -245,7 +247,10 @@ proc char::control {cell corner cases tries} {
             set ramped "v[char::node [dict get $case pin]]"
         }
         lassign [expr {[dict get $case edge] eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
-        set lead [expr {[dict exists $waves [dict get $case pin]] ? [dict get $waves [dict get $case pin]] : "0 $from"}]
+        set lead "0 $from"
+        if {[dict exists $case pin] && [dict exists $waves [dict get $case pin]]} {
+            set lead [dict get $waves [dict get $case pin]]
+        }
         set loads [lmap output [dict get $cell outputs] {
             string cat "alter cload_[char::node $output] = \$load"
         }]
