@@ -85,6 +85,20 @@ test ngspice-1 {an ngspice error fails} -body {
         [list netlist [file join $cases fidmux__broken_1.spice] slews 0.01 loads 0.0005]
 } -returnCodes error -match glob -result {ngspice failed: Error: unknown subckt*}
 
+# decks
+
+test deck-1 {the static deck of einv_1 ramps its floating output from outside} -body {
+    set lines [char::control [char::cell einv_1] tt_025C_1v80 [char::plan einv_1 static {0.05} {0.0005}] 5]
+    llength [lsearch -all -glob $lines {alter @vpullv_z\[pwl\] = \[ 0 * $&t0 * $&t1 * \]}]
+} -result 4
+
+test deck-2 {a clock-to-Q run loads the other value first: D stores it at 0.1 ns and moves at 1.2 ns} -body {
+    set arcs [char::plan dfp_1 CLK {0.01} {0.0005}]
+    set lines [char::control [char::cell dfp_1] tt_025C_1v80 [lrange $arcs 0 0] 5]
+    list [char::describe [lindex $arcs 0]] [lsearch -inline -glob $lines {alter @vd*}] \
+        [lsearch -inline -glob $lines {alter @vclk*}] [lsearch -inline -glob $lines {let t0 =*}]
+} -result {{arc CLK rise with D=0 IQ=1} {alter @vd[pwl] = [ 0 1.8 1.2e-09 1.8 1.22e-09 0 ]} {alter @vclk[pwl] = [ 0 0 1e-10 0 1.2e-10 1.8 8e-10 1.8 8.2e-10 0 $&t0 0 $&t1 1.80 ]} {let t0 = 2e-9}}
+
 # the command line
 
 proc project {name} {
