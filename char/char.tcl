@@ -24,9 +24,9 @@ proc char::run_table {name corner table outfile {options {}}} {
     set cell [char::cell $name]
     set conditions [char::corner $corner]
     char::models $corner
-    set steps [dict get $options constraint_slews]
-    char::check_grid $steps [lrange $grid_loads 0 0]
-    set cases [char::plan $name $table $grid_slews $grid_loads $steps]
+    set constraint_grid [dict get $options constraint_slews]
+    char::check_grid $constraint_grid [lrange $grid_loads 0 0]
+    set cases [char::plan $name $table $grid_slews $grid_loads $constraint_grid]
     set netlist [expr {[dict exists $options netlist] ? [dict get $options netlist] : [char::netlist $name]}]
     if {![file exists $netlist]} {
         error "no netlist $netlist for $name"

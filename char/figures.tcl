@@ -260,8 +260,8 @@ proc char::Held {records case vdd} {
             error "the leakage run of case $id ([char::describe $case]) left $output at $volts V, not $level"
         }
     }
-    set sum [expr [join $late +]]
-    set before [expr [join $early +]]
+    set sum [tcl::mathop::+ {*}$late]
+    set before [tcl::mathop::+ {*}$early]
     if {abs($before - $sum) > 0.05 * abs($sum)} {
         error "the leakage of case $id ([char::describe $case]) had not settled: [format %.4g $before] A at 0.5 ms, [format %.4g $sum] A at 1 ms"
     }

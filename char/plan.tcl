@@ -1,10 +1,10 @@
 namespace eval char {}
 
 # runs of one table, numbered
-proc char::plan {name table slews loads {steps {}}} {
+proc char::plan {name table slews loads {constraint_grid {}}} {
     variable constraint_slews
-    if {![llength $steps]} {
-        set steps $constraint_slews
+    if {![llength $constraint_grid]} {
+        set constraint_grid $constraint_slews
     }
     set cell [char::cell $name]
     if {$table ni [char::tables $name]} {
@@ -12,7 +12,7 @@ proc char::plan {name table slews loads {steps {}}} {
     }
     set cases {}
     if {$table in {setup hold width}} {
-        set cases [char::ConstraintCases $cell $table $steps]
+        set cases [char::ConstraintCases $cell $table $constraint_grid]
     } elseif {$table eq "static"} {
         set cases [concat [char::EdgeCases $cell $slews $loads] [char::OutputCases $cell $slews] [char::LeakageCases $cell]]
     } else {

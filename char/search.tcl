@@ -1,7 +1,9 @@
 namespace eval char {
     # Setup, hold and pulse width are taken at three slews of the grid. The middle one is
     # the centre of the delay tables too, so that the Verilog's clock-to-Q, setup, hold
-    # and width come from one slew.
+    # and width come from one slew. The last is 0.651 ns, not 1.5 ns, because a clock or
+    # data edge slower than that has no place in a serializer, and each search at 1.5 ns
+    # would run twice as long; timers extend the tables to max_transition.
     variable constraint_slews {0.01 0.1224 0.651}
 
     # A capture fails when Q misses its new value or arrives more than pushout later than
