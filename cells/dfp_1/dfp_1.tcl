@@ -1,0 +1,3 @@
+source cells/dfp_1/flop.tcl
+
+template::flop dfp_1 CLK
