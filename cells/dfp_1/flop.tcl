@@ -48,6 +48,11 @@ proc flop {name pin} {
     set pm 2.35
     set pw 2.0
 
+    # The clock inverter's p device, and in dfp_1 its n device, sit next to
+    # the gap between the rows, which keeps the clock gate and drain short.
+    set ni 0.9
+    set pi 2.42
+
     # li1 tracks across the gap between the rows
     set t1 0.93
     set t2 1.27
@@ -56,37 +61,62 @@ proc flop {name pin} {
     set t4 2.015
     set t5 2.26
 
-    # gates: output inverter | slave inverter, slave keeper, slave gate,
-    # master inverter, master keeper, master gate, D inverter, clock inverter
-    lassign {0.475 1.605 2.135 2.495 3.025 3.5 3.975 4.335 4.815 5.29 5.765} \
+    # gates: output inverter | slave inverter, slave keeper, slave pass gate,
+    # master inverter, master keeper, master pass gate, D inverter, clock inverter
+    lassign {0.475 1.425 1.955 2.315 2.84 3.315 3.79 4.15 4.63 5.105 5.765} \
         g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11
+
     # diffusion nodes between them
-    lassign {0.26 0.69 1.39 1.82 2.76 3.24 3.74 4.575 5.05 5.52 5.98} \
-        nq n1 nsb n2 ns nmb n6 nm ndb n10 nclk
+    set nq [expr {$g1 - 0.215}]
+    set n1 [expr {$g1 + 0.215}]
+    set nsb [expr {$g2 - 0.215}]
+    set n2 [expr {$g2 + 0.215}]
+    set ns [expr {($g4 + $g5) / 2.0}]
+    set nmb [expr {$g5 + 0.215}]
+    set n6 [expr {$g6 + 0.24}]
+    set nm [expr {($g8 + $g9) / 2.0}]
+    set ndb [expr {$g10 - 0.24}]
+    set n10 [expr {$g10 + 0.24}]
+    set nclk [expr {$g11 + 0.215}]
+    set left [expr {$nq - 0.125}]
+    set right [expr {$nclk + 0.125}]
 
     begin $name 13
     rails
     wells
 
     # diffusion
-    # Widths step 0.25 from the wide gate, as poly.7 asks, and 0.075 from the narrow one.
-    diffusion n 0.135 $nb 0.815 $nw
-    diffusion n 1.265 $nb 3.175 $nt
-    diffusion n 3.175 $nb 3.825 $nw
-    diffusion n 3.825 $nb 6.105 $nt
-    diffusion p 0.135 $pw 0.815 $pt
-    diffusion p 1.265 $pw 1.985 $pt
-    diffusion p 1.985 $pn 3.175 $pt
-    diffusion p 3.175 $pw 3.825 $pt
-    diffusion p 3.825 $pn 4.965 $pt
-    diffusion p 4.965 $pm 5.615 $pt
-    diffusion p 5.615 $pn 6.105 $pt
+    # Widths step 0.25 from the wide gate, as poly.7 asks, and at least 0.075
+    # from the narrow one.
+    diffusion n $left $nb [expr {$n1 + 0.125}] $nw
+    diffusion n [expr {$nsb - 0.125}] $nb [expr {$g6 - 0.325}] $nt
+    diffusion n [expr {$g6 - 0.325}] $nb [expr {$g6 + 0.325}] $nw
+    if {$falling} {
+        diffusion n [expr {$g6 + 0.325}] $nb $right $nt
+    } else {
+        diffusion n [expr {$g6 + 0.325}] $nb [expr {$g11 - 0.15}] $nt
+        diffusion n [expr {$g10 + 0.15}] $nt [expr {$g11 - 0.15}] $ni
+        diffusion n [expr {$g10 + 0.15}] $ni $right 1.32
+    }
+    diffusion p $left $pw [expr {$n1 + 0.125}] $pt
+    diffusion p [expr {$nsb - 0.125}] $pw [expr {$g3 - 0.15}] $pt
+    diffusion p [expr {$g3 - 0.15}] $pn [expr {$g6 - 0.325}] $pt
+    diffusion p [expr {$g6 - 0.325}] $pw [expr {$g6 + 0.325}] $pt
+    diffusion p [expr {$g6 + 0.325}] $pn [expr {$g9 + 0.15}] $pt
+    diffusion p [expr {$g9 + 0.15}] $pm [expr {$g11 - 0.15}] $pt
+    diffusion p [expr {$g11 - 0.325}] $pw $right $pi
 
     # gates shared by both rows
-    foreach {x n p} [list $g1 $nw $pw $g2 $nt $pw $g6 $nw $pw $g10 $nt $pm $g11 $nt $pn] {
+    foreach {x n p} [list $g1 $nw $pw $g2 $nt $pw $g6 $nw $pw $g10 $nt $pm] {
         gate n $x $nb $n 0.105 $p
         gate p $x $p $pt $p 3.13
     }
+    if {$falling} {
+        gate n $g11 $nb $nt 0.105 $pw
+    } else {
+        gate n $g11 $ni 1.32 [expr {$ni - 0.13}] $pw
+    }
+    gate p $g11 $pw $pi $pw [expr {$pi + 0.13}]
     foreach x [list $g3 $g7] {
         gate n $x $nb $nt 0.105 $pn
         gate p $x $pn $pt $pn 3.225
@@ -110,10 +140,10 @@ proc flop {name pin} {
     rect poly [expr {$g7 - 0.075}] 3.075 [expr {$g8 + 0.075}] 3.225
 
     # rails
-    foreach x [list $n1 $n2] {
-        tie n $x 0.295 [expr {$x == $n1 ? 0.825 : 0.595}]
-        tie p $x 2.06 2.94
-    }
+    tie n $n1 0.295 0.825
+    tie p $n1 2.06 2.94
+    tie n $n2 0.295 0.595
+    tie p $n2 2.06 2.94
     tie n $n6 0.295 0.595
     tie p $n6 2.625 2.94
     tie n $n10 0.295 0.595
@@ -122,32 +152,34 @@ proc flop {name pin} {
     # Q: the pin is the strap between the output drains
     contact n $nq 0.335 0.825
     contact p $nq 2.06 2.94
-    rect locali 0.155 0.255 0.345 3.02
-    label_port Q locali 0.155 1.2 0.325 1.8 signal output
+    rect locali [expr {$nq - 0.105}] 0.255 [expr {$nq + 0.085}] 3.02
+    label_port Q locali [expr {$nq - 0.105}] 1.2 [expr {$nq + 0.065}] 1.8 signal output
 
     # sb: pads on the output gate and on the slave keeper, strap at the slave inverter drain
+    # The output gate's pad sits right of the gate, clear of the Q strap.
+    set x [expr {$g1 + 0.125}]
+    rect poly [expr {$x - 0.135}] [expr {$t3 - 0.165}] [expr {$x + 0.135}] [expr {$t3 + 0.165}]
+    rect polycont [expr {$x - 0.085}] [expr {$t3 - 0.085}] [expr {$x + 0.085}] [expr {$t3 + 0.085}]
+    rect locali [expr {$x - 0.085}] [expr {$t3 - 0.165}] [expr {$x + 0.085}] [expr {$t3 + 0.165}]
     contact n $nsb 0.335 0.595
     contact p $nsb 2.06 2.94
-    rect poly 0.465 1.445 0.735 1.775
-    rect polycont 0.515 1.525 0.685 1.695
-    rect locali 0.515 1.445 0.685 1.775
-    pad 2.05 $t3
-    rect locali 0.515 [expr {$t3 - 0.085}] 2.135 [expr {$t3 + 0.085}]
+    pad [expr {$g3 - 0.085}] $t3
+    rect locali [expr {$x - 0.085}] [expr {$t3 - 0.085}] $g3 [expr {$t3 + 0.085}]
     strap $nsb [list 0.53 $t3 2.8]
 
     # s: slave inverter gate to the pass gate and keeper drains
     contact n $ns 0.335 0.595
     contact p $ns 2.64 2.94
-    pad 1.57 $t2
-    rect locali 1.405 [expr {$t2 - 0.085}] [expr {$ns + 0.085}] [expr {$t2 + 0.085}]
+    pad [expr {$g2 - 0.035}] $t2
+    rect locali [expr {$g2 - 0.2}] [expr {$t2 - 0.085}] [expr {$ns + 0.085}] [expr {$t2 + 0.085}]
     strap $ns [list 0.53 $t2 2.8]
 
     # mb: the p drain reaches down to the keeper pad
     contact n $nmb 0.335 0.595
     contact p $nmb 2.64 2.94
-    pad 4.395 $t5
+    pad [expr {$g8 + 0.06}] $t5
     rect locali [expr {$nmb - 0.085}] [expr {$t5 - 0.085}] [expr {$nmb + 0.085}] 2.94
-    rect locali [expr {$nmb - 0.085}] [expr {$t5 - 0.085}] 4.56 [expr {$t5 + 0.085}]
+    rect locali [expr {$nmb - 0.085}] [expr {$t5 - 0.085}] [expr {$g8 + 0.225}] [expr {$t5 + 0.085}]
     strap $nmb {0.53 2.8}
 
     # m: master inverter gate to the pass gate and keeper drains
@@ -163,33 +195,32 @@ proc flop {name pin} {
     strap $ndb {0.53 2.8}
 
     # D: pad, wire to the pin above the clock pin
-    pad 5.305 $t4
-    rect locali 5.14 [expr {$t4 - 0.085}] [expr {$n10 + 0.085}] [expr {$t4 + 0.085}]
+    set pinx [track 11]
+    pad [expr {$g10 + 0.015}] $t4
+    rect locali [expr {$g10 - 0.15}] [expr {$t4 - 0.085}] [expr {$pinx + 0.085}] [expr {$t4 + 0.085}]
     pin D 11 [expr {$t4 - 0.085}] 2.49 input
 
-    # clock wires: t1 on the n pass gate side, tc on the other
-    # pads: keeper of the slave, n pass gate of the master; n pass gate of
-    # the slave, p pass gate of the master
-    pad 2.57 $t1
+    # clock wires: t1 takes the slave keeper and the master n pass gate,
+    # tc the slave n pass gate and the master p pass gate
+    pad [expr {$g4 + 0.075}] $t1
     pad $g9 $t1
     pad $g5 $tc
     pad $g9 $tc
-    contact n $nclk 0.335 0.595
-    contact p $nclk 2.64 2.94
+    contact p $nclk 2.06 [expr {$pi - 0.06}]
     if {$falling} {
-        # CLK_N drives the inverter gate and the t1 wire, clk the tc wire
         pad $g11 $t1
-        rect locali 2.405 [expr {$t1 - 0.085}] [expr {$g11 + 0.165}] [expr {$t1 + 0.085}]
+        contact n $nclk 0.335 0.595
+        rect locali [expr {$g4 - 0.09}] [expr {$t1 - 0.085}] [expr {$g11 + 0.165}] [expr {$t1 + 0.085}]
         rect locali [expr {$g5 - 0.165}] [expr {$tc - 0.085}] [expr {$nclk + 0.085}] [expr {$tc + 0.085}]
-        strap $nclk [list 0.53 $tc 2.8]
+        rect locali [expr {$nclk - 0.085}] [expr {$tc - 0.085}] [expr {$nclk + 0.085}] [expr {$pi + 0.02}]
+        strap $nclk [list 0.53 $tc]
         pin CLK_N 11 [expr {$t1 - 0.085}] 1.38 input
     } else {
-        # CLK drives the inverter gate and the tc wire, clkn the t1 wire
-        pad 5.795 $tc
-        rect locali 2.405 [expr {$t1 - 0.085}] [expr {$nclk + 0.085}] [expr {$t1 + 0.085}]
-        rect locali [expr {$nclk - 0.085}] 0.255 [expr {$nclk + 0.085}] [expr {$t1 + 0.085}]
-        rect locali [expr {$g5 - 0.165}] [expr {$tc - 0.085}] 5.96 [expr {$tc + 0.085}]
-        strap $nclk {0.53 2.8}
+        pad [expr {$g11 + 0.03}] $tc
+        contact n $nclk [expr {$ni + 0.06}] 1.26
+        rect locali [expr {$g4 - 0.09}] [expr {$t1 - 0.085}] [expr {$nclk + 0.085}] [expr {$t1 + 0.085}]
+        rect locali [expr {$g5 - 0.165}] [expr {$tc - 0.085}] [expr {$g11 + 0.195}] [expr {$tc + 0.085}]
+        strap $nclk [list [expr {($ni + 1.32) / 2}] [expr {$pi - 0.21}]]
         pin CLK 11 1.21 [expr {$tc + 0.085}] input
     }
 
