@@ -146,7 +146,7 @@ proc flop {name pin} {
     tie p $n2 2.06 2.94
     tie n $n6 0.295 0.595
     tie p $n6 2.625 2.94
-    tie n $n10 0.295 0.595
+    tie n $n10 0.295 0.59
     tie p $n10 2.74 2.94
 
     # Q: the pin is the strap between the output drains
@@ -198,7 +198,7 @@ proc flop {name pin} {
     set pinx [track 11]
     pad [expr {$g10 + 0.015}] $t4
     rect locali [expr {$g10 - 0.15}] [expr {$t4 - 0.085}] [expr {$pinx + 0.085}] [expr {$t4 + 0.085}]
-    pin D 11 [expr {$t4 - 0.085}] 2.49 input
+    pin D 11 [expr {$t4 - 0.085}] [expr {[met1_track 6] + 0.085}] input
 
     # clock wires: t1 takes the slave keeper and the master n pass gate,
     # tc the slave n pass gate and the master p pass gate
@@ -214,14 +214,14 @@ proc flop {name pin} {
         rect locali [expr {$g5 - 0.165}] [expr {$tc - 0.085}] [expr {$nclk + 0.085}] [expr {$tc + 0.085}]
         rect locali [expr {$nclk - 0.085}] [expr {$tc - 0.085}] [expr {$nclk + 0.085}] [expr {$pi + 0.02}]
         strap $nclk [list 0.53 $tc]
-        pin CLK_N 11 [expr {$t1 - 0.085}] 1.38 input
+        pin CLK_N 11 [expr {[met1_track 2] - 0.085}] [expr {[met1_track 3] + 0.085}] input
     } else {
         pad [expr {$g11 + 0.03}] $tc
         contact n $nclk [expr {$ni + 0.06}] 1.26
         rect locali [expr {$g4 - 0.09}] [expr {$t1 - 0.085}] [expr {$nclk + 0.085}] [expr {$t1 + 0.085}]
         rect locali [expr {$g5 - 0.165}] [expr {$tc - 0.085}] [expr {$g11 + 0.195}] [expr {$tc + 0.085}]
         strap $nclk [list [expr {($ni + 1.32) / 2}] [expr {$pi - 0.21}]]
-        pin CLK 11 1.21 [expr {$tc + 0.085}] input
+        pin CLK 11 [expr {[met1_track 3] - 0.085}] [expr {[met1_track 4] + 0.085}] input
     }
 
     finish [list D $pin VGND VNB VPB VPWR Q]
