@@ -2,7 +2,7 @@ source tech/template.tcl
 
 namespace eval template {
 
-# a poly pad at x y: poly 0.05 beyond the cut across, 0.08 along y; li1 0.08 beyond it along x
+# a poly pad at x y, its poly long in y and its li1 long in x
 proc pad {x y} {
     variable cut
     set half [expr {$cut / 2.0}]
@@ -11,7 +11,7 @@ proc pad {x y} {
     rect locali [expr {$x - $half - 0.08}] [expr {$y - $half}] [expr {$x + $half + 0.08}] [expr {$y + $half}]
 }
 
-# a met1 strap at x through mcons at each y, the lowest and highest first and last
+# a met1 strap at x through mcons at the given heights
 proc strap {x ys} {
     variable cut
     set half [expr {$cut / 2.0}]
@@ -33,9 +33,9 @@ proc tie {kind x y1 y2} {
     }
 }
 
-# The two edges differ only at the clock inverter: the wire on track t1
-# takes the inverter drain in dfp_1 and the pin in dfn_1, the wire on track
-# tc the other way round.
+# The rising and falling cells differ only at the clock inverter. The wire
+# on track t1 takes the inverter drain in dfp_1 and the pin in dfn_1, and the
+# wire on track tc the other way round.
 proc flop {name pin} {
     set falling [expr {$pin eq "CLK_N"}]
 
@@ -155,7 +155,7 @@ proc flop {name pin} {
     rect locali [expr {$nq - 0.105}] 0.255 [expr {$nq + 0.085}] 3.02
     label_port Q locali [expr {$nq - 0.105}] 1.2 [expr {$nq + 0.065}] 1.8 signal output
 
-    # sb: pads on the output gate and on the slave keeper, strap at the slave inverter drain
+    # sb
     # The output gate's pad sits right of the gate, clear of the Q strap.
     set x [expr {$g1 + 0.125}]
     rect poly [expr {$x - 0.135}] [expr {$t3 - 0.165}] [expr {$x + 0.135}] [expr {$t3 + 0.165}]
@@ -167,7 +167,7 @@ proc flop {name pin} {
     rect locali [expr {$x - 0.085}] [expr {$t3 - 0.085}] $g3 [expr {$t3 + 0.085}]
     strap $nsb [list 0.53 $t3 2.8]
 
-    # s: slave inverter gate to the pass gate and keeper drains
+    # s
     contact n $ns 0.335 0.595
     contact p $ns 2.64 2.94
     pad [expr {$g2 - 0.035}] $t2
@@ -182,7 +182,7 @@ proc flop {name pin} {
     rect locali [expr {$nmb - 0.085}] [expr {$t5 - 0.085}] [expr {$g8 + 0.225}] [expr {$t5 + 0.085}]
     strap $nmb {0.53 2.8}
 
-    # m: master inverter gate to the pass gate and keeper drains
+    # m
     contact n $nm 0.335 0.595
     contact p $nm 2.64 2.94
     pad $g6 $t2
@@ -194,14 +194,15 @@ proc flop {name pin} {
     contact p $ndb 2.64 2.94
     strap $ndb {0.53 2.8}
 
-    # D: pad, wire to the pin above the clock pin
+    # D, with its pin above the clock pin
     set pinx [track 11]
     pad [expr {$g10 + 0.015}] $t4
     rect locali [expr {$g10 - 0.15}] [expr {$t4 - 0.085}] [expr {$pinx + 0.085}] [expr {$t4 + 0.085}]
     pin D 11 [expr {$t4 - 0.085}] [expr {[met1_track 6] + 0.085}] input
 
-    # clock wires: t1 takes the slave keeper and the master n pass gate,
-    # tc the slave n pass gate and the master p pass gate
+    # clock wires
+    # t1 takes the slave keeper and the master n pass gate, tc the slave n
+    # pass gate and the master p pass gate.
     pad [expr {$g4 + 0.075}] $t1
     pad $g9 $t1
     pad $g5 $tc
