@@ -32,11 +32,13 @@ namespace eval char {
         }
         dfp_1 {
             inputs {D CLK} outputs Q supplies {VGND VNB VPB VPWR} footprint dfp
-            function {Q IQ} ff {state IQ inverse IQ_N clocked_on CLK next_state D}
+            function {Q IQ}
+            ff {state IQ inverse IQ_N clocked_on CLK next_state D storage {m mb s sb}}
         }
         dfn_1 {
             inputs {D CLK_N} outputs Q supplies {VGND VNB VPB VPWR} footprint dfn
-            function {Q IQ} ff {state IQ inverse IQ_N clocked_on !CLK_N next_state D}
+            function {Q IQ}
+            ff {state IQ inverse IQ_N clocked_on !CLK_N next_state D storage {m mb s sb}}
         }
     }
 }

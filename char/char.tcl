@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {logic cells plan ngspice search figures liberty} {
+foreach part {logic cells plan ngspice search leakage figures liberty} {
     source [file join $here $part.tcl]
 }
 
@@ -44,6 +44,16 @@ proc char::run_table {name corner table outfile {options {}}} {
         [char::control $cell $corner $cases [dict get $options tries]]]
     set text [char::simulate $outfile.run $deck]
     set records [char::records $text $cases [dict get $options tries]]
+    set held {}
+    foreach case $cases {
+        if {[dict get $case kind] eq "leakage" && [dict size [dict get $cell ff]]} {
+            lappend held $case
+        }
+    }
+    if {[llength $held]} {
+        set records [dict merge $records [char::run_leakage $name $cell $corner $netlist $ports $held \
+            [file join $outfile.run leakage] $title]]
+    }
 
     if {$table eq "static"} {
         set results [char::static_figures $cases $records $grid_slews $grid_loads $vdd]

@@ -218,9 +218,6 @@ proc char::static_figures {cases records slews loads vdd} {
                 char::Collect capacitance [dict get $case output] [dict get $case edge] [lindex $grid 0 0]
             }
             leakage {
-                if {[dict exists $case held]} {
-                    set records [char::Held $records $case $vdd]
-                }
                 set watts [lindex [char::Grid $records $case 0 0 leakage $vdd] 0 0]
                 lappend leakage [list when [char::when [dict get $case levels]] value [format %.6g $watts]]
             }
@@ -237,35 +234,6 @@ proc char::static_figures {cases records slews loads vdd} {
         lappend groups [dict merge [list pin [lindex $key 0] when [lindex $key 1]] $edges]
     }
     return [list capacitance $pins input_power $groups leakage $leakage]
-}
-
-# A flip-flop's leakage record holds each supply's current at the end and at 0.5 ms,
-# then its outputs, which must show the stored state. The end currents are kept.
-proc char::Held {records case vdd} {
-    set id [dict get $case id]
-    set key {0 0}
-    if {![dict exists $records $id $key]} {
-        error "ngspice gave no measure for case $id ([char::describe $case])"
-    }
-    set fields [dict get $records $id $key]
-    set held [dict get $case held]
-    set supplies [expr {([llength $fields] - [dict size $held]) / 2}]
-    if {$supplies < 1 || [llength $fields] != 2 * $supplies + [dict size $held]} {
-        error "case $id ([char::describe $case]) gave [llength $fields] figures"
-    }
-    set late [lrange $fields 0 $supplies-1]
-    set early [lrange $fields $supplies [expr {2 * $supplies - 1}]]
-    foreach volts [lrange $fields [expr {2 * $supplies}] end] {output level} $held {
-        if {abs($volts - $level * $vdd) > 0.1 * $vdd} {
-            error "the leakage run of case $id ([char::describe $case]) left $output at $volts V, not $level"
-        }
-    }
-    set sum [tcl::mathop::+ {*}$late]
-    set before [tcl::mathop::+ {*}$early]
-    if {abs($before - $sum) > 0.05 * abs($sum)} {
-        error "the leakage of case $id ([char::describe $case]) had not settled: [format %.4g $before] A at 0.5 ms, [format %.4g $sum] A at 1 ms"
-    }
-    return [dict replace $records $id [dict create $key $late]]
 }
 
 proc char::Average {values} {

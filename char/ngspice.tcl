@@ -159,19 +159,6 @@ proc char::Loading {cell levels vdd} {
     return $found
 }
 
-# A fresh operating point settles a latch either way, so a flip-flop's leakage is the
-# end of a transient that loads the state and then holds every input for 1 ms. That is a
-# DC figure, so the step may grow to 10 us; the supply currents are within 1% of their
-# DC values after 0.1 ms, and the reading at 0.5 ms must agree within 5%.
-proc char::Settle {cell levels vdd} {
-    set lines {}
-    dict for {pin points} [char::Loading $cell $levels $vdd] {
-        lappend lines "alter @v[char::node $pin]\[pwl\] = \[ $points \]"
-    }
-    lappend lines "tran 1e-9 1e-3 0 1e-5"
-    return $lines
-}
-
 proc char::Pull {output conductance {level 0}} {
     set node [char::node $output]
     return [list "alter @vpullg_$node\[pwl\] = \[ 0 $conductance 1 $conductance \]" \
@@ -200,8 +187,11 @@ proc char::control {cell corner cases tries} {
     set leakage {}
     foreach case $cases {
         set kind [dict get $case kind]
+        # a flip-flop's leakage has a session of its own
         if {$kind eq "leakage"} {
-            lappend leakage $case
+            if {![dict size [dict get $cell ff]]} {
+                lappend leakage $case
+            }
             continue
         }
         set id [dict get $case id]
@@ -274,32 +264,15 @@ proc char::control {cell corner cases tries} {
             lappend lines {*}[char::Pull $output 0]
         }
         foreach case $leakage {
+            dict for {pin level} [dict get $case levels] {
+                lappend lines [char::Level $pin $level $vdd]
+            }
             set fields {}
             set at 0
-            if {[dict size [dict get $cell ff]]} {
-                lappend lines {*}[char::Settle $cell [dict get $case levels] $vdd]
-                set last {[length(time) - 1]}
-            } else {
-                dict for {pin level} [dict get $case levels] {
-                    lappend lines [char::Level $pin $level $vdd]
-                }
-                lappend lines op
-                set last ""
-            }
+            lappend lines op
             foreach port [char::Powered $cell $vdd] {
-                lappend lines "let i[incr at] = i(v[char::node $port])$last"
+                lappend lines "let i[incr at] = i(v[char::node $port])"
                 lappend fields "\$&i$at"
-            }
-            # a flip-flop's record goes on with the early currents and the outputs
-            if {$last ne ""} {
-                foreach port [char::Powered $cell $vdd] {
-                    lappend lines "meas tran i[incr at] find i(v[char::node $port]) at=5e-4"
-                    lappend fields "\$&i$at"
-                }
-                foreach output [dict get $cell outputs] {
-                    lappend lines "let i[incr at] = v([char::node $output])$last"
-                    lappend fields "\$&i$at"
-                }
             }
             lappend lines "echo \"rec [dict get $case id] 0 0 [join $fields]\"" "destroy all"
         }
