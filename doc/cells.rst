@@ -14,6 +14,8 @@ tap_1       ties the n-well to VPWR, the substrate to    1      1.5984
 inv_1       Y = !A                                       3      4.7952
 einv_1      Z = !A while TE = 1, else high impedance     5      7.9920
 mux2i_1     Y = !(S ? A1 : A0), !S made inside           8      12.7872
+dfp_1       Q takes D on the rising edge of CLK          13     20.7792
+dfn_1       Q takes D on the falling edge of CLK_N       13     20.7792
 ==========  ===========================================  =====  ===========
 
 Devices
@@ -31,6 +33,11 @@ einv_1   TE inverter n 0.42, p 0.42. VPWR to Z: p(A) 1.00, p(teb) 1.00.
 mux2i_1  S inverter n 0.42, p 0.55. Branch 0: p(A0) 1.10, p(S) 0.84,
          n(A0) 0.80, n(sb) 0.50. Branch 1: p(A1) 1.06, p(sb) 0.84,
          n(A1) 0.68, n(S) 0.50
+dfp_1,   22 devices: clock inverter n 0.42, p 0.42; D inverter n 0.42,
+dfn_1    p 0.65; master and slave pass gates n 0.42, p 0.42; latch
+         inverters n 0.65, p 1.00 (master) and n 0.42, p 1.00 (slave);
+         each keeper a clocked n 0.42 over n 0.42 and two p 0.42 in
+         series; Q inverter n 0.65, p 1.00
 =======  ============================================================
 
 Putting the select devices next to Y keeps the inner stack nodes at their
@@ -85,6 +92,50 @@ TE capacitance (fF)                                 2.54         2.52
 A to output, rise / fall    144 / 84     120 / 87   228 / 109    184 / 97
 (ps)
 ==========================  ===========  =========  ===========  ===========
+
+Flip-flops
+----------
+
+Both flip-flops are static master-slave designs with one internal clock
+inverter. Each latch holds its state with a clocked n pull-down and an
+unclocked pull-up of two 0.42 um hvt pfets in series, so only six gates and the
+clock inverter switch with the clock, against eight gates and two inverters in
+the kit's dfxtp_1. A pass gate writes a latch by pulling its node low against
+that weak pull-up, which is the direction in which the n device always wins.
+dfn_1 is dfp_1 with the clock pin and the internal clock exchanged, and both
+are drawn by one generator (``cells/dfp_1/flop.tcl``).
+
+The figures are read from the same Liberty files as above, at a clock slew of
+0.1224 ns and a Q load of 9.4 fF. The clock energy per cycle with D constant
+is the clock pin's internal energy (rise plus fall, in the states where D
+equals the stored value) plus C V2 of the clock pin, which its driver
+supplies. With D toggling every cycle, one Q transition (the mean of Q's rise
+and fall energy from the clock), one D transition (the mean of D's internal
+energy) and half of C V2 of the D pin are added.
+
+==============================  =========  =========  ===========  ===========
+figure                          dfp_1      dfn_1      kit dfxtp_1  kit dfrtn_1
+==============================  =========  =========  ===========  ===========
+area (um2)                      20.779     20.779     20.019       25.024
+clock capacitance (fF)          4.37       4.37       1.79         1.79
+D capacitance (fF)              1.97       1.97       1.68         1.97
+clock energy per cycle, D       26.9       26.6       45.7         46.5
+constant (fJ)
+energy per cycle, D toggling    65.4       77.7       70.2         64.2
+(fJ)
+clock to Q, rise / fall (ps)    333 / 232  355 / 352  372 / 347    461 / 393
+==============================  =========  =========  ===========  ===========
+
+The clock energy with D constant is 0.59 of dfxtp_1's. The clock pin is
+larger than the kit's because it drives the pass gates and keepers directly,
+where the kit's drives one inverter; the energy is lower because fewer nodes
+switch with the clock. The flip-flops are 13 sites wide, 0.76 um2 over
+dfxtp_1, which misses the aim of matching its area. With one diffusion break
+and three width steps the devices alone need 5.77 um, more than the 5.76 um
+of 12 sites. That miss is listed in ``signoff/pending``.
+
+Cell height
+-----------
 
 The cells are taller than the kit's (3.33 um rows against 2.72 um), so they
 are larger in area at the same site count.

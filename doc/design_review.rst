@@ -106,3 +106,50 @@ Cases of the second review
      - Every gap in the wave 1 block is filled with tap_1, which is one site
        wide and carries the full well and implants, until fill_1 is drawn.
      - The routed block: not built yet, row ``plan:block:fill``.
+
+Review of the flip-flops and the mux2i_1 series order
+-----------------------------------------------------
+
+Two design changes were reviewed the same way, by one reviewer, with worked
+cases on the extracted netlists of the library's own cells: the flip-flops
+(one clock inverter, transmission-gate latches, each held by a clocked n
+pull-down and an unclocked pull-up of two hvt pfets in series) and mux2i_1
+with the select devices next to Y.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-1
+     - mux2i_1 in the coupled glitch run with a slow select edge: at
+       ss_100C_1v60, A0 = A1 = 0, S rising with a 1.5 ns 20 to 80% slew, 10 fF
+       load and 3 fF to a neighbour that falls 0.6 ns before S crosses 50%,
+       the output is still 9.1% of VDD off its rail 1 ns after the
+       neighbour's edge, against the 5% row (the kit's mux2i_1 gives 2.8%).
+       With A0 = A1 = 1 and S falling it is 5.9% (kit 0.8%). Near the select
+       crossover both branches are only weakly on, and a slow select keeps
+       that window open. Neither the old series order nor a larger select
+       inverter alone brings it under 5%.
+     - medium
+     - The glitch bench adds the largest S slew of the Liberty table and
+       moves the neighbour's edge across the whole S ramp. Then either the
+       S pin's max_transition is limited to the slew that meets 5% at ss, or
+       the select devices and inverter are resized until the slow case
+       passes.
+     - Not fixed. Row ``plan:review:R3-1`` until ``benches/glitch.sp``
+       carries the case.
+
+Cases that held: a 0 written into a master latch against its pull-up (D
+trips the latch at 0.78 to 1.22 V over tt, ss, ff, sf and fs at 1.6 and
+1.95 V, -40 and 100 C); slow clock edges of 1.5 to 20 ns with D moved
+against Q; two-stage shift chains of each flip-flop at the same edges; the
+state kept at DC with the clock stopped at either level at 100 C and 1.95 V;
+coupling through an off pass gate with D toggling for 60 ns; power-up on a
+20 ns supply ramp; charge sharing from a bootstrapped inner node of mux2i_1
+onto Y (at most 4.4% of VDD, against the plain run's 10%); the coupled glitch
+run as the plan defines it (held offset at most 0.27%, undriven node 23.1%).
