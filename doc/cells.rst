@@ -117,16 +117,18 @@ energy) and half of C V2 of the D pin are added.
 figure                          dfp_1      dfn_1      kit dfxtp_1  kit dfrtn_1
 ==============================  =========  =========  ===========  ===========
 area (um2)                      20.779     20.779     20.019       25.024
-clock capacitance (fF)          4.37       4.37       1.79         1.79
-D capacitance (fF)              1.97       1.97       1.68         1.97
-clock energy per cycle, D       26.9       26.6       45.7         46.5
+clock capacitance (fF)          4.18       4.27       1.79         1.79
+D capacitance (fF)              1.96       1.96       1.68         1.97
+clock energy per cycle, D       25.6       25.9       45.7         46.5
 constant (fJ)
-energy per cycle, D toggling    65.4       77.7       70.2         64.2
+energy per cycle, D toggling    63.9       76.7       70.2         64.2
 (fJ)
-clock to Q, rise / fall (ps)    333 / 232  355 / 352  372 / 347    461 / 393
+clock to Q, rise / fall (ps)    333 / 232  355 / 349  372 / 347    461 / 393
 ==============================  =========  =========  ===========  ===========
 
-The clock energy with D constant is 0.59 of dfxtp_1's. The clock pin is
+The clock energy with D constant is 0.56 of dfxtp_1's. With D toggling,
+dfn_1 draws more than dfp_1 and 1.09 times dfxtp_1, because its Q power from
+the clock is larger. The clock pin is
 larger than the kit's because it drives the pass gates and keepers directly,
 where the kit's drives one inverter; the energy is lower because fewer nodes
 switch with the clock. The flip-flops are 13 sites wide, 0.76 um2 over
