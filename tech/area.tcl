@@ -1,13 +1,18 @@
 # cell outline from LEF against a row's bound in the locked limits
 namespace eval area {}
 
-proc area::lef_size {path cell} {
+proc area::slurp {path what} {
     if {![file readable $path]} {
-        error "area: no LEF $path"
+        error "area: no $what $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+proc area::lef_size {path cell} {
+    set text [slurp $path LEF]
     set pattern "MACRO\\s+$cell\\s.*?\\sSIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;"
     if {![regexp $pattern $text - width height]
         || ![string is double -strict $width] || ![string is double -strict $height]} {
@@ -17,12 +22,7 @@ proc area::lef_size {path cell} {
 }
 
 proc area::spec_max {path row} {
-    if {![file readable $path]} {
-        error "area: no limits file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [slurp $path "limits file"]
     foreach block [lrange [split [string map {{[[spec]]} \x01} $text] \x01] 1 end] {
         if {[regexp {(?n)^name\s*=\s*"([^"]+)"} $block - name] && $name eq $row} {
             if {[regexp {(?n)^max\s*=\s*([-0-9.eE+]+)\s*$} $block - limit] && [string is double -strict $limit]} {
