@@ -23,6 +23,7 @@ build/spice/fidmux__%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym tech/netlist.sh
 # layout, GDS and LEF in one Magic run
 build/gds/fidmux__%.gds build/lef/fidmux__%.lef: cells/$$*/$$*.tcl tech/template.tcl
 	@mkdir -p build/log
+	@rm -f build/gds/fidmux__$*.gds build/lef/fidmux__$*.lef
 	echo "source cells/$*/$*.tcl; quit -noprompt" | magic -dnull -noconsole -rcfile $(MAGICRC) > build/log/magic_$*.txt 2>&1
 	@test -s build/gds/fidmux__$*.gds && test -s build/lef/fidmux__$*.lef
 
