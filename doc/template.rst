@@ -59,8 +59,9 @@ met3, met4, met5        pitch 0.74, 0.96 and 3.33
 
 Signal pins are li1, centred on a vertical track, and each crosses at least
 two met1 tracks that the cell's own met1 leaves free at that x. Gates sit on
-the vertical tracks on a 0.48 pitch and diffusion contacts between them, so an
-input pin lies on its gate's column in the gap between n and p diffusion.
+a 0.48 pitch, normally on the vertical tracks with diffusion contacts between
+them, so most input pins lie on their gate's column in the gap between n and
+p diffusion.
 
 Wells, implants and devices
 ---------------------------

@@ -17,6 +17,8 @@ switching energy reachable at 1.8 V.
 | `fidmux__inv_1` | Y = !A | 3 | 4.7952 |
 | `fidmux__einv_1` | Z = !A while TE = 1, else high impedance | 5 | 7.992 |
 | `fidmux__mux2i_1` | Y = !(S ? A1 : A0), !S made inside | 8 | 12.7872 |
+| `fidmux__dfp_1` | Q takes D on the rising edge of CLK | 13 | 20.7792 |
+| `fidmux__dfn_1` | Q takes D on the falling edge of CLK_N | 13 | 20.7792 |
 
 The row template (0.48 x 3.33 um site `fidmux_unit`) is described in
 `doc/template.rst`, the cells and their figures beside the kit's in
