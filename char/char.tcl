@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 foreach part {logic cells plan ngspice search leakage figures liberty} {
     source [file join $here $part.tcl]
 }
+source [file join [file dirname $here] tech area.tcl]
 
 proc char::netlist {name} {
     set path [file join build extracted fidmux__$name.spice]

@@ -8,23 +8,9 @@ namespace eval char {
     variable holding {loaded 3e-9 probe 1e-7 steps 4 aim 0.001 share 0.02 reach 0.01 open 1e15 closed 1}
 }
 
-# the lines of a subcircuit, joined over continuation lines, without its .subckt and .ends
+# the lines of a subcircuit, without its .subckt and .ends
 proc char::body {path subcircuit} {
-    set text [regsub -all {\n\+} [char::read $path] " "]
-    set found {}
-    set inside 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $subcircuit]} {
-            set inside 1
-        } elseif {$inside && $first eq ".ends"} {
-            return $found
-        } elseif {$inside} {
-            lappend found $line
-        }
-    }
-    error "$path holds no .subckt $subcircuit"
+    return [lindex [char::subcircuit $path $subcircuit] 1]
 }
 
 # the storage nodes of a flip-flop, each of which the netlist must name

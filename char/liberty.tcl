@@ -76,9 +76,7 @@ proc char::lef_area {name} {
     if {![file exists $path]} {
         error "no LEF $path for the area of $name"
     }
-    if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [char::read $path] - width height]} {
-        error "$path has no SIZE line"
-    }
+    lassign [area::lef_size $path fidmux__$name] width height
     return [expr {$width * $height}]
 }
 

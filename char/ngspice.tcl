@@ -38,17 +38,29 @@ proc char::farads {picofarads} {
     return [format %.6g [expr {$picofarads * 1e-12}]]
 }
 
-# ports of the subcircuit, joined over continuation lines
-proc char::ports {path subcircuit} {
+# the ports and the lines of a subcircuit, joined over continuation lines
+proc char::subcircuit {path subcircuit} {
     set text [regsub -all {\n\+} [char::read $path] " "]
+    set ports {}
+    set lines {}
+    set inside 0
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt]
-                && [string equal -nocase [lindex $words 1] $subcircuit]} {
-            return [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside && $first eq ".subckt" && [string equal -nocase [lindex $words 1] $subcircuit]} {
+            set inside 1
+            set ports [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+        } elseif {$inside && $first eq ".ends"} {
+            return [list $ports $lines]
+        } elseif {$inside} {
+            lappend lines $line
         }
     }
     error "$path holds no .subckt $subcircuit"
+}
+
+proc char::ports {path subcircuit} {
+    return [lindex [char::subcircuit $path $subcircuit] 0]
 }
 
 proc char::read {path} {
