@@ -179,23 +179,29 @@ proc template::tap_contact {kind x1 y1 x2 y2} {
     rect locali $x1 [expr {$y1 - 0.08}] $x2 [expr {$y2 + 0.08}]
 }
 
-# a poly contact at x y with its poly pad; the long enclosure runs along dir (x or y)
-proc template::poly_contact {x y {dir y}} {
+# a poly contact at x y; the poly pad's long enclosure runs along dir and the li1's along li
+proc template::poly_contact {x y {dir y} {li ""}} {
     variable cut
     set half [expr {$cut / 2.0}]
-    if {$dir eq "y"} {
-        set px 0.05
-        set py 0.08
-    } else {
-        set px 0.08
-        set py 0.05
-    }
+    if {$li eq ""} {set li $dir}
+    lassign [expr {$dir eq "y" ? {0.05 0.08} : {0.08 0.05}}] px py
     rect poly [expr {$x - $half - $px}] [expr {$y - $half - $py}] [expr {$x + $half + $px}] [expr {$y + $half + $py}]
     rect polycont [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    if {$dir eq "y"} {
+    if {$li eq "y"} {
         rect locali [expr {$x - $half}] [expr {$y - $half - 0.08}] [expr {$x + $half}] [expr {$y + $half + 0.08}]
     } else {
         rect locali [expr {$x - $half - 0.08}] [expr {$y - $half}] [expr {$x + $half + 0.08}] [expr {$y + $half}]
+    }
+}
+
+# a diffusion contact with its li1 run to the rail: kind n (VGND) or p (VPWR)
+proc template::tie {kind x y1 y2} {
+    variable height
+    contact $kind $x $y1 $y2
+    if {$kind eq "n"} {
+        rect locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [expr {$y2 + 0.08}]
+    } else {
+        rect locali [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] $height
     }
 }
 

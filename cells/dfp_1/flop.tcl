@@ -2,15 +2,6 @@ source tech/template.tcl
 
 namespace eval template {
 
-# a poly pad at x y, its poly long in y and its li1 long in x
-proc pad {x y} {
-    variable cut
-    set half [expr {$cut / 2.0}]
-    rect poly [expr {$x - $half - 0.05}] [expr {$y - $half - 0.08}] [expr {$x + $half + 0.05}] [expr {$y + $half + 0.08}]
-    rect polycont [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    rect locali [expr {$x - $half - 0.08}] [expr {$y - $half}] [expr {$x + $half + 0.08}] [expr {$y + $half}]
-}
-
 # a met1 strap at x through mcons at the given heights
 proc strap {x ys} {
     variable cut
@@ -21,16 +12,6 @@ proc strap {x ys} {
     }
     rect metal1 [expr {$x - $half - 0.03}] [expr {[lindex $ys 0] - $half - 0.06}] \
         [expr {$x + $half + 0.03}] [expr {[lindex $ys end] + $half + 0.06}]
-}
-
-# a diffusion contact tied to a rail: kind n (VGND) or p (VPWR)
-proc tie {kind x y1 y2} {
-    contact $kind $x $y1 $y2
-    if {$kind eq "n"} {
-        rect locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [expr {$y2 + 0.08}]
-    } else {
-        rect locali [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] 3.33
-    }
 }
 
 # The rising and falling cells differ only at the clock inverter. The wire
@@ -163,21 +144,21 @@ proc flop {name pin} {
     rect locali [expr {$x - 0.085}] [expr {$t3 - 0.165}] [expr {$x + 0.085}] [expr {$t3 + 0.165}]
     contact n $nsb 0.335 0.595
     contact p $nsb 2.06 2.94
-    pad [expr {$g3 - 0.085}] $t3
+    poly_contact [expr {$g3 - 0.085}] $t3 y x
     rect locali [expr {$x - 0.085}] [expr {$t3 - 0.085}] $g3 [expr {$t3 + 0.085}]
     strap $nsb [list 0.53 $t3 2.8]
 
     # s
     contact n $ns 0.335 0.595
     contact p $ns 2.64 2.94
-    pad [expr {$g2 - 0.035}] $t2
+    poly_contact [expr {$g2 - 0.035}] $t2 y x
     rect locali [expr {$g2 - 0.2}] [expr {$t2 - 0.085}] [expr {$ns + 0.085}] [expr {$t2 + 0.085}]
     strap $ns [list 0.53 $t2 2.8]
 
     # mb: the p drain reaches down to the keeper pad
     contact n $nmb 0.335 0.595
     contact p $nmb 2.64 2.94
-    pad [expr {$g8 + 0.06}] $t5
+    poly_contact [expr {$g8 + 0.06}] $t5 y x
     rect locali [expr {$nmb - 0.085}] [expr {$t5 - 0.085}] [expr {$nmb + 0.085}] 2.94
     rect locali [expr {$nmb - 0.085}] [expr {$t5 - 0.085}] [expr {$g8 + 0.225}] [expr {$t5 + 0.085}]
     strap $nmb {0.53 2.8}
@@ -185,7 +166,7 @@ proc flop {name pin} {
     # m
     contact n $nm 0.335 0.595
     contact p $nm 2.64 2.94
-    pad $g6 $t2
+    poly_contact $g6 $t2 y x
     rect locali [expr {$g6 - 0.165}] [expr {$t2 - 0.085}] [expr {$nm + 0.085}] [expr {$t2 + 0.085}]
     strap $nm [list 0.53 $t2 2.8]
 
@@ -196,20 +177,20 @@ proc flop {name pin} {
 
     # D, with its pin above the clock pin
     set pinx [track 11]
-    pad [expr {$g10 + 0.015}] $t4
+    poly_contact [expr {$g10 + 0.015}] $t4 y x
     rect locali [expr {$g10 - 0.15}] [expr {$t4 - 0.085}] [expr {$pinx + 0.085}] [expr {$t4 + 0.085}]
     pin D 11 [expr {$t4 - 0.085}] [expr {[met1_track 6] + 0.085}] input
 
     # clock wires
     # t1 takes the slave keeper and the master n pass gate, tc the slave n
     # pass gate and the master p pass gate.
-    pad [expr {$g4 + 0.075}] $t1
-    pad $g9 $t1
-    pad $g5 $tc
-    pad $g9 $tc
+    poly_contact [expr {$g4 + 0.075}] $t1 y x
+    poly_contact $g9 $t1 y x
+    poly_contact $g5 $tc y x
+    poly_contact $g9 $tc y x
     contact p $nclk 2.06 [expr {$pi - 0.06}]
     if {$falling} {
-        pad $g11 $t1
+        poly_contact $g11 $t1 y x
         contact n $nclk 0.335 0.595
         rect locali [expr {$g4 - 0.09}] [expr {$t1 - 0.085}] [expr {$g11 + 0.165}] [expr {$t1 + 0.085}]
         rect locali [expr {$g5 - 0.165}] [expr {$tc - 0.085}] [expr {$nclk + 0.085}] [expr {$tc + 0.085}]
@@ -217,7 +198,7 @@ proc flop {name pin} {
         strap $nclk [list 0.53 $tc]
         pin CLK_N 11 [expr {[met1_track 2] - 0.085}] [expr {[met1_track 3] + 0.085}] input
     } else {
-        pad [expr {$g11 + 0.03}] $tc
+        poly_contact [expr {$g11 + 0.03}] $tc y x
         contact n $nclk [expr {$ni + 0.06}] 1.26
         rect locali [expr {$g4 - 0.09}] [expr {$t1 - 0.085}] [expr {$nclk + 0.085}] [expr {$t1 + 0.085}]
         rect locali [expr {$g5 - 0.165}] [expr {$tc - 0.085}] [expr {$g11 + 0.195}] [expr {$tc + 0.085}]

@@ -35,10 +35,8 @@ namespace eval template {
     rect polycont 1.115 1.595 1.285 1.765
 
     # rails
-    contact n 0.96 0.42 0.59
-    contact p 0.96 2.06 2.36
-    rect locali 0.875 0 1.045 0.67
-    rect locali 0.875 1.98 1.045 3.33
+    tie n 0.96 0.42 0.59
+    tie p 0.96 2.06 2.36
 
     # output
     contact n 1.92 0.42 0.59
@@ -48,9 +46,7 @@ namespace eval template {
     pin Z 4 0.34 3.02 output
 
     # inputs
-    rect poly 0.585 1.12 0.855 1.45
-    rect polycont 0.635 1.2 0.805 1.37
-    rect locali 0.555 1.2 0.885 1.37
+    poly_contact 0.72 1.285 y x
     pin TE 1 0.84 1.37 input
     poly_contact 1.68 1.3 y
     pin A 3 0.84 1.76 input

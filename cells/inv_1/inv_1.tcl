@@ -12,10 +12,8 @@ gate n 0.72 0.36 1.01 0.23 1.5
 gate p 0.72 2.06 3.06 1.4 3.19
 
 # sources to the rails
-contact n 0.48 0.42 0.95
-contact p 0.48 2.12 2.98
-rect locali 0.395 0 0.565 1.03
-rect locali 0.395 2.04 0.565 3.33
+tie n 0.48 0.42 0.95
+tie p 0.48 2.12 2.98
 
 # output
 contact n 0.96 0.42 0.95
