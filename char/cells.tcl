@@ -14,6 +14,8 @@ namespace eval char {
     variable supplies {VGND 0 VNB 0 VPB 1 VPWR 1}
     variable pgtypes {VGND primary_ground VNB pwell VPB nwell VPWR primary_power}
 
+    # S of mux2i_1 stops at 0.651 ns, because a slower select edge lets Y be pushed 5 to 8%
+    # of VDD off its rail at ss_100C_1v60
     variable cells {
         tap_1 {
             inputs {} outputs {} supplies {VGND VPWR} footprint tap
@@ -29,6 +31,7 @@ namespace eval char {
         mux2i_1 {
             inputs {A0 A1 S} outputs Y supplies {VGND VNB VPB VPWR} footprint mux2i
             function {Y !((A0&!S)|(A1&S))}
+            max_transition {S 0.651}
         }
         dfp_1 {
             inputs {D CLK} outputs Q supplies {VGND VNB VPB VPWR} footprint dfp
@@ -56,7 +59,43 @@ proc char::cell {name} {
     if {![dict exists $cells $name]} {
         error "unknown cell $name (known: [join [dict keys $cells] {, }])"
     }
-    return [dict merge {function {} three_state {} ff {}} [dict get $cells $name]]
+    set cell [dict merge {function {} three_state {} ff {} max_transition {}} [dict get $cells $name]]
+    char::CheckLimits $name $cell
+    return $cell
+}
+
+# A limit cuts the slews of an input pin short of the grid's longest, so it must be one
+# of the grid's own slews, or the tables would end between grid points.
+proc char::CheckLimits {name cell} {
+    variable slews
+    set limits [dict get $cell max_transition]
+    if {[catch {dict size $limits}]} {
+        error "max_transition of $name is garbled: \"$limits\" is no list of pins and slews"
+    }
+    dict for {pin limit} $limits {
+        if {$pin ni [dict get $cell inputs]} {
+            error "max_transition of $name names $pin, which is no input pin of the cell (its inputs: [join [dict get $cell inputs] {, }])"
+        }
+        if {![string is double -strict $limit]} {
+            error "max_transition of $name pin $pin is \"$limit\", which is no number"
+        }
+        if {[lsearch -exact -real $slews $limit] < 0} {
+            error "max_transition $limit ns of $name pin $pin is no slew of the grid ([join $slews {, }] ns)"
+        }
+    }
+}
+
+# the slews of a pin's own tables: those of the grid up to the pin's limit
+proc char::pin_slews {cell pin slews} {
+    if {![dict exists $cell max_transition $pin]} {
+        return $slews
+    }
+    set limit [dict get $cell max_transition $pin]
+    set found [lmap slew $slews {expr {$slew <= $limit ? $slew : [continue]}}]
+    if {![llength $found]} {
+        error "every slew of the grid ([join $slews {, }] ns) lies past the $limit ns limit of pin $pin"
+    }
+    return $found
 }
 
 # the clock of a flip-flop and the level that it takes at the storing edge

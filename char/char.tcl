@@ -57,9 +57,9 @@ proc char::run_table {name corner table outfile {options {}}} {
     }
 
     if {$table eq "static"} {
-        set results [char::static_figures $cases $records $grid_slews $grid_loads $vdd]
+        set results [char::static_figures $cases $records $grid_loads $vdd]
     } else {
-        set results [char::arc_figures $cases $records $grid_slews $grid_loads $vdd]
+        set results [char::arc_figures $cases $records $grid_loads $vdd]
     }
     char::WriteTable $outfile $netlist [concat [list cell $name corner $corner table $table slews $grid_slews loads $grid_loads] $results]
 }

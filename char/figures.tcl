@@ -131,7 +131,7 @@ proc char::Format {table} {
     return [lmap row $table {lmap value $row {format %.6g $value}}]
 }
 
-proc char::arc_figures {cases records slews loads vdd} {
+proc char::arc_figures {cases records loads vdd} {
     set found {}
     set power {}
     set senses {}
@@ -142,14 +142,15 @@ proc char::arc_figures {cases records slews loads vdd} {
         }
         set type [expr {$kind eq "disable" ? "three_state_disable" : [dict get $case type]}]
         set key [list [dict get $case output] [dict get $case pin] $type]
+        set own [dict get $case slews]
         if {$kind eq "disable"} {
             set edge [expr {[dict get $case from] ? "fall" : "rise"}]
-            char::Collect found $key cell_$edge [char::Grid $records $case $slews [lrange $loads 0 0] delay $vdd]
+            char::Collect found $key cell_$edge [char::Grid $records $case $own [lrange $loads 0 0] delay $vdd]
         } else {
             set edge [dict get $case to]
-            char::Collect found $key cell_$edge [char::Grid $records $case $slews $loads delay $vdd]
-            char::Collect found $key ${edge}_transition [char::Grid $records $case $slews $loads slew $vdd]
-            char::Collect power [lrange $key 0 1] ${edge}_power [char::Grid $records $case $slews $loads energy $vdd]
+            char::Collect found $key cell_$edge [char::Grid $records $case $own $loads delay $vdd]
+            char::Collect found $key ${edge}_transition [char::Grid $records $case $own $loads slew $vdd]
+            char::Collect power [lrange $key 0 1] ${edge}_power [char::Grid $records $case $own $loads energy $vdd]
         }
         dict lappend senses $key [list [dict get $case edge] $edge]
     }
@@ -194,23 +195,23 @@ proc char::Sense {type pairs} {
     return [expr {$same eq "1" ? "positive_unate" : $same eq "0" ? "negative_unate" : "non_unate"}]
 }
 
-proc char::static_figures {cases records slews loads vdd} {
+proc char::static_figures {cases records loads vdd} {
     set capacitance {}
     set energies {}
     set leakage {}
-    set reference [char::CapacitanceSlew $slews]
     foreach case $cases {
         switch [dict get $case kind] {
             edge {
                 set pin [dict get $case pin]
                 set edge [dict get $case edge]
-                set grid [char::Grid $records $case [dict get $case slews] [lrange $loads 0 0] capacitance $vdd]
-                set at [lsearch -exact [dict get $case slews] $reference]
+                set own [dict get $case slews]
+                set grid [char::Grid $records $case $own [lrange $loads 0 0] capacitance $vdd]
+                set at [lsearch -exact $own [char::CapacitanceSlew $own]]
                 char::Collect capacitance $pin $edge [lindex $grid $at 0]
                 if {[dict get $case quiet]} {
                     set when [char::when [dict get $case side]]
                     dict set energies [list $pin $when] $edge \
-                        [char::Column [char::Format [char::Grid $records $case $slews [lrange $loads 0 0] energy $vdd]]]
+                        [char::Column [char::Format [char::Grid $records $case $own [lrange $loads 0 0] energy $vdd]]]
                 }
             }
             output {

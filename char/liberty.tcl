@@ -266,13 +266,14 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
     }
     foreach pin [dict get $cell inputs] {
         set capacitance [dict get $static capacitance $pin]
+        set own [char::pin_slews $cell $pin $slews]
         lappend lines "        pin (\"$pin\") \{" \
             "            direction : \"input\";"
         if {$pin eq $clock} {
             lappend lines "            clock : \"true\";"
         }
         lappend lines {*}[char::Capacitance $capacitance] \
-            "            max_transition : [char::Number [lindex $slews end]];" \
+            "            max_transition : [char::Number [lindex $own end]];" \
             "            related_ground_pin : \"VGND\";" \
             "            related_power_pin : \"VPWR\";"
         foreach group [dict get $static input_power] {
@@ -282,7 +283,7 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
             lappend lines "            internal_power () \{" "                when : \"[dict get $group when]\";"
             foreach edge {rise fall} {
                 if {[dict exists $group $edge]} {
-                    lappend lines {*}[char::Table "                " ${edge}_power energy_slew [dict get $group $edge] $slews]
+                    lappend lines {*}[char::Table "                " ${edge}_power energy_slew [dict get $group $edge] $own]
                 }
             }
             lappend lines "            \}"
@@ -319,9 +320,10 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
             if {[dict get $group pin] ne $pin} {
                 continue
             }
+            set own [char::pin_slews $cell [dict get $group related] $slews]
             lappend lines "            internal_power () \{" "                related_pin : \"[dict get $group related]\";"
             foreach edge {rise fall} {
-                lappend lines {*}[char::Table "                " ${edge}_power energy_slew_load [dict get $group ${edge}_power] $slews $loads]
+                lappend lines {*}[char::Table "                " ${edge}_power energy_slew_load [dict get $group ${edge}_power] $own $loads]
             }
             lappend lines "            \}"
         }
@@ -333,9 +335,10 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
                 "                related_pin : \"[dict get $arc related]\";" \
                 "                timing_sense : \"[dict get $arc sense]\";" \
                 "                timing_type : \"[dict get $arc type]\";"
+            set own [char::pin_slews $cell [dict get $arc related] $slews]
             if {[dict get $arc type] eq "three_state_disable"} {
                 foreach kind {cell_rise cell_fall} {
-                    lappend lines {*}[char::Table "                " $kind delay_slew [dict get $arc $kind] $slews]
+                    lappend lines {*}[char::Table "                " $kind delay_slew [dict get $arc $kind] $own]
                 }
                 # the output floats once disabled, so it has no transition of its own
                 foreach kind {rise_transition fall_transition} {
@@ -345,7 +348,7 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
                 }
             } else {
                 foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                    lappend lines {*}[char::Table "                " $kind delay_slew_load [dict get $arc $kind] $slews $loads]
+                    lappend lines {*}[char::Table "                " $kind delay_slew_load [dict get $arc $kind] $own $loads]
                 }
             }
             lappend lines "            \}"

@@ -16,7 +16,7 @@ proc char::plan {name table slews loads {constraint_grid {}}} {
     } elseif {$table eq "static"} {
         set cases [concat [char::EdgeCases $cell $slews $loads] [char::OutputCases $cell $slews] [char::LeakageCases $cell]]
     } else {
-        set cases [char::ArcCases $cell $table $slews $loads]
+        set cases [char::ArcCases $cell $table [char::pin_slews $cell $table $slews] $loads]
     }
     set numbered {}
     set id 0
@@ -93,6 +93,7 @@ proc char::CapacitanceSlew {slews} {
 proc char::EdgeCases {cell slews loads} {
     set cases {}
     foreach pin [dict get $cell inputs] {
+        set own [char::pin_slews $cell $pin $slews]
         foreach side [char::Sides $cell $pin] {
             foreach edge {rise fall} {
                 lassign [char::Toggle $cell $pin $side $edge] levels before after
@@ -104,7 +105,7 @@ proc char::EdgeCases {cell slews loads} {
                     }
                 }
                 lappend cases [list kind edge pin $pin edge $edge levels $levels side $side quiet $quiet \
-                    settle $after slews [expr {$quiet ? $slews : [char::CapacitanceSlew $slews]}] \
+                    settle $after slews [expr {$quiet ? $own : [char::CapacitanceSlew $own]}] \
                     loads [lrange $loads 0 0]]
             }
         }

@@ -177,25 +177,34 @@ proc verilog::TimeScale {library} {
     return [expr {$count * ($prefix eq "ns" ? 1.0 : 1e-3)}]
 }
 
-# the centre entry of a table, with the index values that lead to it
+# The entry at the centre of a table's template, with the index values that lead to it.
+# A table whose own index stops short of that centre, as at a pin's max_transition, is
+# read at its last entry before it.
 proc verilog::Centre {library table where} {
     set template [lindex $table 1 0]
     set shape {}
     set point {}
     foreach axis {1 2} {
-        set index [Attribute $table index_$axis]
-        if {$index eq ""} {
-            foreach other [concat [Children $library lu_table_template]] {
-                if {[lindex $other 1 0] eq $template} {
-                    set index [Attribute $other index_$axis]
-                }
+        set own [Attribute $table index_$axis]
+        set common {}
+        foreach other [Children $library lu_table_template] {
+            if {[lindex $other 1 0] eq $template} {
+                set common [Attribute $other index_$axis]
             }
         }
-        if {$index eq ""} {
+        if {$own eq "" && $common eq ""} {
             break
         }
-        set values [Numbers $index "$where index_$axis"]
+        set values [Numbers [expr {$own ne "" ? $own : $common}] "$where index_$axis"]
         set middle [expr {([llength $values] - 1) / 2}]
+        if {$own ne "" && $common ne ""} {
+            set grid [Numbers $common "$template index_$axis"]
+            set centre [lindex $grid [expr {([llength $grid] - 1) / 2}]]
+            set middle 0
+            while {$middle + 1 < [llength $values] && [lindex $values $middle+1] <= $centre} {
+                incr middle
+            }
+        }
         lappend shape [llength $values]
         lappend point $middle [lindex $values $middle]
     }
@@ -226,6 +235,7 @@ proc verilog::module {library cell corner} {
     set assigns {}
     set paths {}
     set entry {}
+    set points {}
     set disabling 0
     if {[llength [Children $cell latch]] || [llength [Children $cell statetable]] || [llength [Children $cell ff]] > 1} {
         error "$name holds storage other than one ff group, which this writer does not model"
@@ -280,9 +290,12 @@ proc verilog::module {library cell corner} {
                 }
                 if {$type eq "three_state_disable"} {
                     set disabling 1
-                } else {
+                    continue
+                }
+                if {$entry eq ""} {
                     set entry $point
                 }
+                dict set points $related $point
             }
         }
         dict for {related edges} $delays {
@@ -293,10 +306,14 @@ proc verilog::module {library cell corner} {
             if {[dict exists $edges off]} {
                 lappend values [Delay [dict get $edges off]]
             }
+            set note ""
+            if {[dict exists $points $related] && [Where [dict get $points $related]] ne [Where $entry]} {
+                set note " // [Where [dict get $points $related]]"
+            }
             if {[dict size $storage] && $related eq [dict get $storage clock]} {
-                lappend paths "        ([dict get $storage edge] $related => ($pinname +: [dict get $storage data])) = ([join $values {, }]);"
+                lappend paths "        ([dict get $storage edge] $related => ($pinname +: [dict get $storage data])) = ([join $values {, }]);$note"
             } else {
-                lappend paths "        ($related => $pinname) = ([join $values {, }]);"
+                lappend paths "        ($related => $pinname) = ([join $values {, }]);$note"
             }
         }
     }
@@ -346,13 +363,7 @@ proc verilog::module {library cell corner} {
         lappend lines "" {*}$assigns
     }
     if {[llength $paths]} {
-        set where {}
-        set axis 0
-        foreach {position value} $entry {
-            lappend where "index_[incr axis] [format %g $value]"
-        }
-        set where [join $where ", "]
-        lappend lines "" "    // cell_rise and cell_fall of $corner at the centre entry of each table ($where)"
+        lappend lines "" "    // cell_rise and cell_fall of $corner at the centre entry of each table ([Where $entry])"
         if {$disabling} {
             lappend lines "    // turn-off is the larger of the disable arc's cell_rise and cell_fall"
         }
@@ -454,14 +465,18 @@ proc verilog::Checks {library cell storage scale} {
     return [list $checks $comments]
 }
 
-# the index values of a centre entry as words
-proc verilog::Axes {point} {
+# the index values of an entry as words
+proc verilog::Where {point} {
     set words {}
     set axis 0
     foreach {position value} $point {
         lappend words "index_[incr axis] [format %g $value]"
     }
-    return "the centre entry ([join $words {, }])"
+    return [join $words {, }]
+}
+
+proc verilog::Axes {point} {
+    return "the centre entry ([Where $point])"
 }
 
 proc verilog::write_all {path folder} {

@@ -72,12 +72,12 @@ test records-3 {a run whose output had not settled fails} -body {
 
 test records-4 {a missing measure fails} -body {
     set records [char::records [char::read [file join $cases empty.log]] $inverter 5]
-    char::arc_figures $inverter $records {0.01} {0.0005} 1.8
+    char::arc_figures $inverter $records {0.0005} 1.8
 } -returnCodes error -result {ngspice gave no measure for case 1 (arc A rise) at slew 0.01 ns, load 0.0005 pF}
 
 test records-5 {a measure outside the window is a missing one} -body {
     set records [char::records "rec 1 1e-11 5e-16 1 2 3" $inverter 5]
-    char::arc_figures $inverter $records {0.01} {0.0005} 1.8
+    char::arc_figures $inverter $records {0.0005} 1.8
 } -returnCodes error -match glob -result {an arc run gave 3 figures}
 
 # arithmetic of one run
@@ -111,7 +111,7 @@ test static-1 {a pin's capacitance is the mean over its side states, from charge
         lappend cases [list id $id kind edge pin A edge $edge side [list B $side] levels {} quiet 0 slews 0.05 loads 0.0005]
         dict set records $id [list 5e-11 5e-16] [list $charge 0 0 0 0 1e-9]
     }
-    dict get [char::static_figures $cases $records {0.05} {0.0005} 1.8] capacitance
+    dict get [char::static_figures $cases $records {0.0005} 1.8] capacitance
 } -result {A {rise 0.0015 fall 0.0015}}
 
 # runs of each table
@@ -151,6 +151,83 @@ test plan-5 {Z of einv_1 is driven from outside while TE is low} -body {
         string cat [char::when [dict get $case levels]] " " [dict get $case edge]
     }
 } -result {{!A&!TE rise} {!A&!TE fall} {A&!TE rise} {A&!TE fall}}
+
+# slew limits of input pins
+
+proc ends {name table} {
+    lsort -unique [lmap case [char::plan $name $table $char::slews $char::loads] {
+        if {![dict exists $case slews]} continue
+        string cat [dict get $case kind] " " [dict get $case pin] " " [lindex [dict get $case slews] end]
+    }]
+}
+
+test limit-1 {the select arcs of mux2i_1 end at the 0.651 ns limit of S, the data arcs at 1.5 ns} -body {
+    list [ends mux2i_1 S] [ends mux2i_1 A0] [ends mux2i_1 A1]
+} -result {{{arc S 0.651}} {{arc A0 1.5}} {{arc A1 1.5}}}
+
+test limit-2 {quiet edges of S end at its limit, and its capacitance keeps the run nearest 50 ps} -body {
+    ends mux2i_1 static
+} -result {{edge A0 0.0531} {edge A0 1.5} {edge A1 0.0531} {edge A1 1.5} {edge S 0.0531} {edge S 0.651}}
+
+test limit-3 {the decks of S simulate no 1.5 ns slew, those of A0 do} -body {
+    lmap table {S A0} {
+        set lines [char::control [char::cell mux2i_1] tt_025C_1v80 [char::plan mux2i_1 $table $char::slews $char::loads] 5]
+        set sweeps [lsearch -all -inline -glob $lines {foreach slew *}]
+        list [llength $sweeps] [llength [lsearch -all -glob $sweeps {* 1.5e-09*}]]
+    }
+} -result {{4 0} {4 4}}
+
+test limit-4 {a pin without a limit keeps the whole grid} -body {
+    list [char::pin_slews [char::cell mux2i_1] A0 $char::slews] [char::pin_slews [char::cell inv_1] A {0.01 1.5}]
+} -result {{0.01 0.023 0.0531 0.1224 0.2823 0.651 1.5} {0.01 1.5}}
+
+test limit-5 {a slew of a run grid just past the limit is left out, the limit itself is kept} -body {
+    char::pin_slews [char::cell mux2i_1] S {0.01 0.651 0.6511}
+} -result {0.01 0.651}
+
+test limit-6 {a run grid that lies wholly past the limit fails} -body {
+    char::pin_slews [char::cell mux2i_1] S {0.6511 1.5}
+} -returnCodes error -result {every slew of the grid (0.6511, 1.5 ns) lies past the 0.651 ns limit of pin S}
+
+proc limited {limits} {
+    set saved $char::cells
+    dict set char::cells mux2i_1 max_transition $limits
+    set code [catch {char::tables mux2i_1} result]
+    set char::cells $saved
+    return [list $code $result]
+}
+
+test limit-7 {a limit on the last slew of the grid or on the first passes} -body {
+    list [limited {S 1.5}] [limited {A0 0.01 S 0.651}]
+} -result {{0 {static A0 A1 S}} {0 {static A0 A1 S}}}
+
+test limit-8 {a limit just past a grid point fails} -body {
+    limited {S 0.652}
+} -result {1 {max_transition 0.652 ns of mux2i_1 pin S is no slew of the grid (0.01, 0.023, 0.0531, 0.1224, 0.2823, 0.651, 1.5 ns)}}
+
+test limit-9 {a limit just short of a grid point fails} -body {
+    limited {S 0.6509}
+} -result {1 {max_transition 0.6509 ns of mux2i_1 pin S is no slew of the grid (0.01, 0.023, 0.0531, 0.1224, 0.2823, 0.651, 1.5 ns)}}
+
+test limit-10 {a limit past the grid fails} -body {
+    lindex [limited {S 1.5001}] 0
+} -result 1
+
+test limit-11 {a limit on a pin that the cell does not have fails} -body {
+    limited {S0 0.651}
+} -result {1 {max_transition of mux2i_1 names S0, which is no input pin of the cell (its inputs: A0, A1, S)}}
+
+test limit-12 {a limit on the output fails} -body {
+    limited {Y 0.651}
+} -result {1 {max_transition of mux2i_1 names Y, which is no input pin of the cell (its inputs: A0, A1, S)}}
+
+test limit-13 {a limit that is no number fails} -body {
+    limited {S 0.6x51}
+} -result {1 {max_transition of mux2i_1 pin S is "0.6x51", which is no number}}
+
+test limit-14 {a pin without its limit fails} -body {
+    limited {S}
+} -result {1 {max_transition of mux2i_1 is garbled: "S" is no list of pins and slews}}
 
 test sense-1 {senses follow the edges} -body {
     list [char::Sense combinational {{rise fall} {fall rise}}] \

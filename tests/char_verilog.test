@@ -81,6 +81,18 @@ test verilog-8 {the command line names its inputs} -body {
     list $code $message
 } -result {1 {usage: tclsh char/verilog.tcl LIBERTY OUTDIR}}
 
+test verilog-10 {a table cut short by a max_transition is read at its last slew, which its path names} -body {
+    set folder [scratch short]
+    set path [file join $folder short.lib]
+    char::write $path [string map {
+        {values ("1, 2, 3", "4, 0.31, 6", "7, 8, 9");} {index_1 ("0.01, 0.05"); values ("1, 2, 3", "4, 0.33, 6");}
+        {values ("1, 2, 3", "4, 0.32, 6", "7, 8, 9");} {index_1 ("0.01, 0.05"); values ("1, 2, 3", "4, 0.34, 6");}
+    } [char::read $small]]
+    verilog::write_all $path [file join $folder out]
+    set text [char::read [file join $folder out fidmux__einv_1.v]]
+    list [regexp -all -inline {\(\w+ => Z\) = [^\n]*} $text] [regexp -inline {// cell_rise[^\n]*} $text]
+} -result {{{(A => Z) = (0.2050, 0.1050);} {(TE => Z) = (0.3300, 0.3400, 0.0420); // index_1 0.05, index_2 0.01}} {{// cell_rise and cell_fall of small_tt at the centre entry of each table (index_1 0.1, index_2 0.01)}}}
+
 # flip-flops
 
 set flops [file join $cases flop.lib]
