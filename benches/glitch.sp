@@ -1,0 +1,136 @@
+* glitch of mux2i_1 with A0 = A1 while S and a skewed complement move
+
+vp vpwr 0 {vdd}
+vs s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+vc sc 0 pwl(0 0 1n 0 1.1n {vdd})
+va a 0 pwl(0 {vdd} 1 {vdd})
+vn nb 0 pwl(0 0 1.3n 0 1.4n {vdd})
+
+* plain run
+xfp a a s 0 0 vpwr vpwr yfp fidmux__mux2i_1
+xap s a sc a 0 0 vpwr vpwr yap sky130_fd_sc_hd__a22oi_1
+xkp a a s 0 0 vpwr vpwr ykp sky130_fd_sc_hd__mux2i_1
+cfp yfp 0 10f
+cap yap 0 10f
+ckp ykp 0 10f
+
+* coupled run, with an undriven node at either rail
+xfc a a s 0 0 vpwr vpwr yfc fidmux__mux2i_1
+xac s a sc a 0 0 vpwr vpwr yac sky130_fd_sc_hd__a22oi_1
+xkc a a s 0 0 vpwr vpwr ykc sky130_fd_sc_hd__mux2i_1
+cfc yfc 0 10f
+cac yac 0 10f
+ckc ykc 0 10f
+cfl float_low 0 10f
+cfh float_high 0 10f
+.ic v(float_low)=0 v(float_high)={vdd}
+ccf yfc nb 3f
+cca yac nb 3f
+cck ykc nb 3f
+ccl float_low nb 3f
+cch float_high nb 3f
+
+.control
+let vsup = @vp[dc]
+let half = vsup / 2
+let t0 = 1n
+let quiet = 0.3n
+let stop = 5n
+let lanes = 0
+
+* skews with 100 ps edges and the neighbour 0.25 ns after S, then the
+* slowest S edge that the Liberty allows, with the neighbour moved from half
+* a ramp before S starts to the end of the ramp
+foreach slow 0 1
+  if $slow
+    let ramp = 0.651n / 0.6
+    set skews = ( 0 )
+    set steps = ( -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 )
+  else
+    let ramp = 0.1n
+    set skews = ( -0.5n -0.2n -0.1n 0 0.05n 0.1n 0.2n 0.5n 1n 1.5n 2n )
+    set steps = ( 0 )
+  end
+  foreach skew $skews
+    foreach step $steps
+      foreach fall 1 0
+        foreach data 1 0
+          if $slow
+            let offset = ramp * ($step / 16 - 0.5)
+          else
+            let offset = 0.25n
+          end
+          let s_from = vsup * $fall
+          let s_to = vsup - s_from
+          let s_end = t0 + ramp
+          let c_start = t0 + $skew
+          let c_end = c_start + ramp
+          let a_level = vsup * $data
+          let n_from = vsup - a_level
+          let n_start = t0 + ramp / 2 + offset - 50p
+          let n_end = n_start + 100p
+          alter @vs[pwl] = [ 0 $&s_from $&t0 $&s_from $&s_end $&s_to ]
+          alter @vc[pwl] = [ 0 $&s_to $&c_start $&s_to $&c_end $&s_from ]
+          alter @va[pwl] = [ 0 $&a_level 1 $&a_level ]
+          alter @vn[pwl] = [ 0 $&n_from $&n_start $&n_from $&n_end $&a_level ]
+          tran 10p 5n 0 10p
+
+          let ok = 1
+          set nb = nb
+          set out = yfp
+          .include glitch.meas
+          let ok = ok and found
+          let fidmux = excursion
+          set out = yap
+          .include glitch.meas
+          let ok = ok and found
+          let aoi = excursion
+          set out = ykp
+          .include glitch.meas
+          let ok = ok and found
+          let kit = excursion
+
+          set out = yfc
+          .include glitch.meas
+          let ok = ok and found
+          let fidmux_held = held
+          let fidmux_peak = excursion
+          set out = yac
+          .include glitch.meas
+          let ok = ok and found
+          let aoi_held = held
+          let aoi_peak = excursion
+          set out = ykc
+          .include glitch.meas
+          let ok = ok and found
+          let kit_held = held
+          let kit_peak = excursion
+          if $data
+            set out = float_low
+          else
+            set out = float_high
+          end
+          .include glitch.meas
+          let ok = ok and found
+          let float_held = held
+          let float_peak = excursion
+
+          let skew_ns = $skew * 1e9
+          let slew_ns = ramp * 0.6e9
+          let offset_ns = offset * 1e9
+          let lanes = lanes + 1
+          if ok
+            echo "lane skew $&skew_ns fall $fall data $data slew $&slew_ns neighbour $&offset_ns fidmux $&fidmux aoi $&aoi kit $&kit fidmux_held $&fidmux_held fidmux_peak $&fidmux_peak aoi_held $&aoi_held aoi_peak $&aoi_peak kit_held $&kit_held kit_peak $&kit_peak float_held $&float_held float_peak $&float_peak"
+          else
+            echo "lane skew $&skew_ns fall $fall data $data: a measure found no point"
+          end
+          destroy all
+        end
+      end
+    end
+  end
+end
+echo "lanes $&lanes"
+.endc
+
+.end
