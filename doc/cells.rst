@@ -48,6 +48,34 @@ in this order than with the select devices at the rails. The layout keeps S
 and sb apart, because the two switch in opposite directions and their
 coupling counts twice.
 
+Select slew limit
+-----------------
+
+S of mux2i_1 accepts a slew of at most 0.651 ns (20 to 80%), and the
+Liberty states it as ``max_transition`` on pin S, with every S table ending
+at that slew. Near the select crossover both branches of the cell are only
+weakly on, and a slow S keeps that window open long enough for a switching
+neighbour to leave Y off its rail. The limit was chosen over wider select
+devices, which would raise the select energy that the cell is drawn to keep
+low. In a serializer S is a clock, whose slews lie well under the limit.
+
+The table gives the largest held offset of the coupled glitch run for each S
+slew, with the neighbour moved from half a ramp before S starts to the end of
+the ramp (the slow lanes of ``benches/glitch.sp``, run by ngspice on the
+extracted netlists on 2026-12-20 with the slew set to each value in turn).
+The row glitch_held allows 5% of VDD.
+
+=============  ===============  ===============  ===================
+S slew (ns)    mux2i_1, tt (%)  mux2i_1, ss (%)  kit mux2i_1, ss (%)
+=============  ===============  ===============  ===================
+0.651          2.60             3.52             1.99
+1.0            2.54             5.05             2.91
+1.5            2.95             7.75             4.27
+=============  ===============  ===============  ===================
+
+The worst case is S rising with A0 = A1 = 0, the neighbour falling about
+0.1 ns before S starts to move.
+
 Figures beside the kit
 ----------------------
 

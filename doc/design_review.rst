@@ -27,8 +27,12 @@ Findings of the plan review
        most 10%, a22oi mux at least 50%), and a coupled run with 3 fF judges the
        offset held 1 ns after the neighbour's edge (at most 5%), with an
        undriven node that must hold at least 10%. The peak is printed only.
-     - ``benches/glitch.sp`` and the fault ``exposed_sel``: not built yet,
-       rows ``plan:bench:glitch`` and ``plan:fault:exposed_sel``.
+     - ``benches/glitch.sp``, run by ``signoff`` at both corners (rows
+       glitch, glitch_seen, glitch_held, float_seen), and the fault
+       ``exposed_sel`` (``tests/faults/exposed_sel.patch``), which must fail
+       glitch_held (caught at 21.27% tt and 21.15% ss on 2026-12-20).
+       ``tests/glitch.test`` checks the measures against the
+       charge-sharing and pulse hand figures.
    * - DR-2
      - ``set_clock_gating_check -high/-low`` on mux2i_1 pins creates no check
        in OpenSTA 3.1, and the zero-cycle ``set_data_check`` stand-in pairs the
@@ -148,8 +152,13 @@ with the select devices next to Y.
        S pin's max_transition is limited to the slew that meets 5% at ss, or
        the select devices and inverter are resized until the slow case
        passes.
-     - Not fixed. Row ``plan:review:R3-1`` until ``benches/glitch.sp``
-       carries the case.
+     - S of mux2i_1 is limited to a 0.651 ns slew (``max_transition`` in
+       the Liberty, S tables ending there). The slow lanes of
+       ``benches/glitch.sp`` use that slew and move the neighbour from half
+       a ramp before S starts to the end of the ramp, under row
+       glitch_held (3.52% at ss in the sign-off run of 2026-12-20, the
+       kit's mux2i_1 1.99%). ``tests/glitch.test`` ties the bench's slew to
+       the Liberty.
 
 Cases that held: a 0 written into a master latch against its pull-up (D
 trips the latch at 0.78 to 1.22 V over tt, ss, ff, sf and fs at 1.6 and

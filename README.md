@@ -26,7 +26,8 @@ The row template (0.48 x 3.33 um site `fidmux_unit`) is described in
 `signoff/pending`.
 
 The wave 1 block, a DDR output serializer of these cells placed and routed by
-OpenROAD, is described in `doc/block.rst`.
+OpenROAD, is described in `doc/block.rst`. The benches that `signoff` runs on
+the extracted cells (`benches/`) and their figures are in `doc/benches.rst`.
 
 ## Use
 
@@ -35,6 +36,7 @@ On a fresh machine, from the repository root:
     make          # schematics, layouts, GDS, LEF, extraction, Liberty, Verilog into build/
     make block    # the serializer block, placed and routed, into build/block/
     make test     # unit tests and the whole sign-off; fails when either fails
+    make glitch-figures   # doc/ tables and plot of the glitch bench, from the last sign-off
 
 `make update` copies the rebuilt LEF, Liberty and Verilog over the committed
 views in `lef/`, `lib/` and `verilog/`. CI runs `.ci/run`, which installs its
@@ -49,7 +51,8 @@ PDK in `$PDK_ROOT`:
 |---|---|
 | xschem | schematics, netlisted in batch with the kit's xschemrc |
 | Magic | layout (Tcl through `tech/template.tcl`), GDS and LEF |
-| ngspice | characterisation (`char/`) |
+| ngspice | characterisation (`char/`), the glitch measures' own tests |
+| gnuplot (Debian gnuplot-nox) | the glitch plot in `doc/`, not needed by `make test` |
 | OpenROAD | the block's floorplan, placement and routing (`block/flow.tcl`) |
 | KLayout (klayout module of `$PYTHON_EXE`) | the block's GDS from the cells' GDS |
 | Icarus Verilog | the block's bit-order test |
