@@ -7,26 +7,26 @@ va a 0 pwl(0 {vdd} 1 {vdd})
 vn nb 0 pwl(0 0 1.3n 0 1.4n {vdd})
 
 * plain run
-xfp a a s 0 0 vpwr vpwr yfp fidmux__mux2i_1
-xap s a sc a 0 0 vpwr vpwr yap sky130_fd_sc_hd__a22oi_1
-xkp a a s 0 0 vpwr vpwr ykp sky130_fd_sc_hd__mux2i_1
-cfp yfp 0 10f
-cap yap 0 10f
-ckp ykp 0 10f
+xfp a a s 0 0 vpwr vpwr plain_fidmux fidmux__mux2i_1
+xap s a sc a 0 0 vpwr vpwr plain_aoi sky130_fd_sc_hd__a22oi_1
+xkp a a s 0 0 vpwr vpwr plain_kit sky130_fd_sc_hd__mux2i_1
+cfp plain_fidmux 0 10f
+cap plain_aoi 0 10f
+ckp plain_kit 0 10f
 
 * coupled run, with an undriven node at either rail
-xfc a a s 0 0 vpwr vpwr yfc fidmux__mux2i_1
-xac s a sc a 0 0 vpwr vpwr yac sky130_fd_sc_hd__a22oi_1
-xkc a a s 0 0 vpwr vpwr ykc sky130_fd_sc_hd__mux2i_1
-cfc yfc 0 10f
-cac yac 0 10f
-ckc ykc 0 10f
+xfc a a s 0 0 vpwr vpwr coupled_fidmux fidmux__mux2i_1
+xac s a sc a 0 0 vpwr vpwr coupled_aoi sky130_fd_sc_hd__a22oi_1
+xkc a a s 0 0 vpwr vpwr coupled_kit sky130_fd_sc_hd__mux2i_1
+cfc coupled_fidmux 0 10f
+cac coupled_aoi 0 10f
+ckc coupled_kit 0 10f
 cfl float_low 0 10f
 cfh float_high 0 10f
 .ic v(float_low)=0 v(float_high)={vdd}
-ccf yfc nb 3f
-cca yac nb 3f
-cck ykc nb 3f
+ccf coupled_fidmux nb 3f
+cca coupled_aoi nb 3f
+cck coupled_kit nb 3f
 ccl float_low nb 3f
 cch float_high nb 3f
 
@@ -37,6 +37,7 @@ let t0 = 1n
 let quiet = 0.3n
 let stop = 5n
 let lanes = 0
+set nb = nb
 
 * skews with 100 ps edges and the neighbour 0.25 ns after S, then the
 * slowest S edge that the Liberty allows, with the neighbour moved from half
@@ -76,35 +77,17 @@ foreach slow 0 1
           tran 10p 5n 0 10p
 
           let ok = 1
-          set nb = nb
-          set out = yfp
-          .include glitch.meas
-          let ok = ok and found
-          let fidmux = excursion
-          set out = yap
-          .include glitch.meas
-          let ok = ok and found
-          let aoi = excursion
-          set out = ykp
-          .include glitch.meas
-          let ok = ok and found
-          let kit = excursion
-
-          set out = yfc
-          .include glitch.meas
-          let ok = ok and found
-          let fidmux_held = held
-          let fidmux_peak = excursion
-          set out = yac
-          .include glitch.meas
-          let ok = ok and found
-          let aoi_held = held
-          let aoi_peak = excursion
-          set out = ykc
-          .include glitch.meas
-          let ok = ok and found
-          let kit_held = held
-          let kit_peak = excursion
+          foreach circuit fidmux aoi kit
+            set out = plain_{$circuit}
+            .include glitch.meas
+            let ok = ok and found
+            let {$circuit} = excursion
+            set out = coupled_{$circuit}
+            .include glitch.meas
+            let ok = ok and found
+            let {$circuit}_held = held
+            let {$circuit}_peak = excursion
+          end
           if $data
             set out = float_low
           else

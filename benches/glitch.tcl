@@ -71,12 +71,13 @@ proc glitch::Late {lane} {
     return [expr {[dict get $lane skew] >= $aoi_skew - 1e-6}]
 }
 
-proc glitch::Slow {lanes lane} {
-    return [expr {[dict get $lane slew] > [glitch::Extreme $lanes slew min] + 1e-6}]
+proc glitch::Slow {fastest lane} {
+    return [expr {[dict get $lane slew] > $fastest + 1e-6}]
 }
 
 proc glitch::figures {lanes} {
-    set figures [list \
+    set slow [list glitch::Slow [glitch::Extreme $lanes slew min]]
+    return [list \
         fidmux_pct [glitch::Extreme $lanes fidmux max] \
         aoi_pct [glitch::Extreme $lanes aoi max glitch::Late] \
         kit_pct [glitch::Extreme $lanes kit max] \
@@ -85,31 +86,29 @@ proc glitch::figures {lanes} {
         float_held_pct [glitch::Extreme $lanes float_held min] \
         kit_held_pct [glitch::Extreme $lanes kit_held max] \
         kit_peak_pct [glitch::Extreme $lanes kit_peak max] \
-        fidmux_slow_held_pct [glitch::Extreme $lanes fidmux_held max [list glitch::Slow $lanes]] \
-        kit_slow_held_pct [glitch::Extreme $lanes kit_held max [list glitch::Slow $lanes]]]
-    return $figures
+        fidmux_slow_held_pct [glitch::Extreme $lanes fidmux_held max $slow] \
+        kit_slow_held_pct [glitch::Extreme $lanes kit_held max $slow]]
 }
 
 # worst of each circuit by skew (fast edges) and by neighbour offset (slowest edge)
 proc glitch::table {lanes} {
     set columns {fidmux aoi kit fidmux_held aoi_held kit_held float_held}
-    set rows {}
+    set fastest [glitch::Extreme $lanes slew min]
+    set groups {}
     foreach lane $lanes {
-        set slow [glitch::Slow $lanes $lane]
-        set key [list [expr {$slow ? "slow" : "fast"}] [dict get $lane [expr {$slow ? "neighbour" : "skew"}]]]
-        foreach column $columns {
-            set value [dict get $lane $column]
-            set pick [expr {$column eq "float_held" ? "min" : "max"}]
-            if {![dict exists $rows $key $column]} {
-                dict set rows $key $column $value
-            } elseif {$pick eq "max" ? $value > [dict get $rows $key $column] : $value < [dict get $rows $key $column]} {
-                dict set rows $key $column $value
-            }
+        if {[glitch::Slow $fastest $lane]} {
+            dict lappend groups [list slow [dict get $lane neighbour]] $lane
+        } else {
+            dict lappend groups [list fast [dict get $lane skew]] $lane
         }
     }
     set lines [list [join [concat edge at $columns] ,]]
-    foreach key [lsort -index 1 -real [dict keys $rows]] {
-        lappend lines [join [concat $key [lmap column $columns {format %.3f [dict get $rows $key $column]}]] ,]
+    foreach key [lsort -index 1 -real [dict keys $groups]] {
+        set group [dict get $groups $key]
+        set values [lmap column $columns {
+            format %.3f [glitch::Extreme $group $column [expr {$column eq "float_held" ? "min" : "max"}]]
+        }]
+        lappend lines [join [concat $key $values] ,]
     }
     return $lines
 }
