@@ -173,7 +173,11 @@ proc char::open_session {folder deck} {
     set here [pwd]
     set env(SPICE_USERINIT_DIR) [file normalize $folder]
     cd $folder
-    set failed [catch {open "|ngspice -p deck.sp 2>@1" r+} channel]
+
+    # ngspice -p keeps its command history in HOME, and a long history there
+    # made a later session crash in malloc, so each session keeps its own
+    file delete .ngspice_history
+    set failed [catch {open [list |env HOME=[file normalize $folder] ngspice -p deck.sp 2>@1] r+} channel]
     cd $here
     if {$failed} {
         error "ngspice did not start: $channel"
