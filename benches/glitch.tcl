@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] post.tcl]
+
 namespace eval glitch {
     variable fields {skew fall data slew neighbour fidmux aoi kit fidmux_held fidmux_peak aoi_held aoi_peak
         kit_held kit_peak float_held float_peak}
@@ -113,33 +115,9 @@ proc glitch::table {lanes} {
     return $lines
 }
 
-proc glitch::Read {path} {
-    if {![file isfile $path]} {
-        error "no log $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc glitch::main {arguments} {
-    set mode figures
-    if {[lindex $arguments 0] eq "table"} {
-        set mode table
-        set arguments [lrange $arguments 1 end]
-    }
-    if {[llength $arguments] > 1} {
-        error "usage: tclsh benches/glitch.tcl ?table? ?LOG?"
-    }
-    if {[llength $arguments]} {
-        set path [lindex $arguments 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) run.log]
-    } else {
-        error "no log: give its path or set SIGNOFF_DIR"
-    }
-    set lanes [glitch::lanes [glitch::Read $path]]
+    lassign [post::log "tclsh benches/glitch.tcl ?table? ?LOG?" $arguments] mode text
+    set lanes [glitch::lanes $text]
     if {$mode eq "table"} {
         puts [join [glitch::table $lanes] \n]
         return

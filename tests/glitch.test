@@ -79,7 +79,7 @@ test figures-1 {the figures are the worst lanes, in either order of the lanes} -
     {kit_slow_held_pct = 1}} \n]]]
 
 test figures-2 {the a22oi mux is judged from a skew of 0.2 ns, and 0.19 ns is left out} -body {
-    dict get [glitch::figures [glitch::lanes [glitch::Read $cases/lanes_forward.log]]] aoi_pct
+    dict get [glitch::figures [glitch::lanes [post::read $cases/lanes_forward.log]]] aoi_pct
 } -result 60
 
 test figures-3 {a log without a skew of 0.2 ns or more fails} -body {

@@ -1,0 +1,159 @@
+source [file join [file dirname [file normalize [info script]]] post.tcl]
+
+namespace eval compare {
+    variable phases {same0 same1 diff01 diff10 data0 data1}
+    # phases in which the output switches, and so has delays
+    variable switching {diff01 diff10 data0 data1}
+    # the kit's mux2i_1 is the reference of every ratio
+    variable circuits {fidmux kit aoi}
+}
+
+# circuit -> phase -> fields of an ngspice log
+proc compare::phases {text} {
+    variable phases
+    variable switching
+    set found {}
+    set lines 0
+    set expected ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match "phase *: *" $line]} {
+            error "ngspice: $line"
+        }
+        if {[regexp {^phases (\S+)$} $line -> count]} {
+            if {![string is integer -strict $count]} {
+                error "garbled line \"$line\""
+            }
+            set expected $count
+            continue
+        }
+        if {![string match "phase *" $line]} {
+            continue
+        }
+        if {![regexp {^phase (\S+) circuit (\S+) (.*)$} $line -> phase circuit words]} {
+            error "garbled line \"$line\""
+        }
+        set keys {energy charge transition}
+        if {$phase in $switching} {
+            lappend keys rise fall
+        }
+        if {$phase ni $phases || [llength $words] != 2 * [llength $keys]
+                || [lmap {key value} $words {set key}] ne $keys} {
+            error "garbled line \"$line\""
+        }
+        foreach {key value} $words {
+            if {![string is double -strict $value]} {
+                error "garbled line \"$line\""
+            }
+        }
+        if {[dict exists $found $circuit $phase]} {
+            error "phase $phase of $circuit is in the log twice"
+        }
+        dict set found $circuit $phase [dict create {*}$words]
+        incr lines
+    }
+    if {$expected eq ""} {
+        error "the log has no line \"phases N\": the deck did not finish"
+    }
+    if {$lines != $expected} {
+        error "the deck measured $expected phases but the log has $lines"
+    }
+    if {![dict size $found]} {
+        error "the log has no phases"
+    }
+    dict for {circuit measured} $found {
+        foreach phase $phases {
+            if {![dict exists $measured $phase]} {
+                error "the log has no phase $phase of $circuit"
+            }
+        }
+    }
+    return $found
+}
+
+proc compare::slowest {args} {
+    if {![llength $args]} {
+        error "no delay to pick from"
+    }
+    return [tcl::mathfunc::max {*}$args]
+}
+
+proc compare::mean {args} {
+    return [expr {[tcl::mathop::+ {*}$args] / double([llength $args])}]
+}
+
+# one circuit's figures: energies of one transition in fJ, slowest delays in ps
+proc compare::circuit {measured} {
+    set get {{phase field} {upvar measured measured; dict get $measured $phase $field}}
+    set arcs {{phases} {
+        upvar measured measured
+        concat {*}[lmap phase $phases {dict values [dict filter [dict get $measured $phase] key rise fall]}]
+    }}
+    return [dict create \
+        energy_s [compare::mean [apply $get same0 transition] [apply $get same1 transition]] \
+        energy_s_diff [compare::mean [apply $get diff01 transition] [apply $get diff10 transition]] \
+        energy_a [compare::mean [apply $get data0 transition] [apply $get data1 transition]] \
+        delay_s [compare::slowest {*}[apply $arcs {diff01 diff10}]] \
+        delay_a [compare::slowest {*}[apply $arcs {data0 data1}]]]
+}
+
+proc compare::figures {found} {
+    variable circuits
+    foreach circuit $circuits {
+        if {![dict exists $found $circuit]} {
+            error "the log has no circuit $circuit"
+        }
+        set figures($circuit) [compare::circuit [dict get $found $circuit]]
+    }
+    set result {}
+    foreach circuit $circuits {
+        dict for {name value} $figures($circuit) {
+            lappend result ${circuit}_${name}_[expr {[string match delay* $name] ? "ps" : "fj"}] $value
+        }
+    }
+    foreach name {energy_s delay_s delay_a} {
+        lappend result ${name}_ratio [expr {double([dict get $figures(fidmux) $name]) / [dict get $figures(kit) $name]}]
+        lappend result aoi_${name}_ratio [expr {double([dict get $figures(aoi) $name]) / [dict get $figures(kit) $name]}]
+    }
+    return $result
+}
+
+# each circuit's phases, in fJ and ps, for the documents
+proc compare::table {found} {
+    variable circuits
+    variable phases
+    set lines [list circuit,phase,energy,charge,transition,rise,fall]
+    foreach circuit $circuits {
+        foreach phase $phases {
+            set measured [dict get $found $circuit $phase]
+            set values [lmap key {energy charge transition rise fall} {
+                if {![dict exists $measured $key]} {
+                    list
+                } else {
+                    format %.3f [dict get $measured $key]
+                }
+            }]
+            lappend lines [join [concat $circuit $phase $values] ,]
+        }
+    }
+    return $lines
+}
+
+proc compare::main {arguments} {
+    lassign [post::log "tclsh benches/compare.tcl ?table? ?LOG?" $arguments] mode text
+    set found [compare::phases $text]
+    if {$mode eq "table"} {
+        puts [join [compare::table $found] \n]
+        return
+    }
+    foreach {name value} [compare::figures $found] {
+        puts "$name = [format %.4g $value]"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {compare::main $argv} problem]} {
+        puts stderr "compare: $problem"
+        exit 1
+    }
+}
