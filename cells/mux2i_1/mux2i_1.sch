@@ -20,7 +20,7 @@ C {devices/iopin.sym} 80 -430 0 1 {name=p6 lab=VPB}
 C {devices/iopin.sym} 80 -400 0 1 {name=p7 lab=VPWR}
 C {devices/opin.sym} 80 -350 0 0 {name=p8 lab=Y}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -560 0 0 {name=M1
-W=0.55
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -53,7 +53,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 680 -560 0 0 {name=l8 sig_type=std_logic lab=A0}
 C {devices/lab_pin.sym} 720 -560 0 1 {name=l9 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 -460 0 0 {name=M4
-W=0.84
+W=0.74
 L=0.15
 nf=1
 mult=1
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 720 -460 0 1 {name=l11 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 720 -590 0 1 {name=l12 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 720 -530 0 1 {name=l13 sig_type=std_logic lab=pu0}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -360 0 0 {name=M5
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -98,7 +98,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 980 -560 0 0 {name=l21 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 1020 -560 0 1 {name=l22 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 -460 0 0 {name=M8
-W=0.84
+W=0.74
 L=0.15
 nf=1
 mult=1
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 1020 -460 0 1 {name=l24 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 1020 -590 0 1 {name=l25 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 1020 -530 0 1 {name=l26 sig_type=std_logic lab=pu1}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -360 0 0 {name=M9
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1

@@ -15,9 +15,9 @@ namespace eval template {
 # so its two widths add up to 1.785 at most. The right one (p A1, n A0) puts
 # its pads on either side of the gate and takes 1.875.
 set inverter_n 0.42
-set inverter_p 0.55
-set select_n 0.5
-set select_p 0.84
+set inverter_p 0.42
+set select_n 0.42
+set select_p 0.74
 set left_n 0.68
 set left_p 1.1
 set data_n 0.8
