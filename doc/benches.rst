@@ -90,17 +90,17 @@ Results
 ~~~~~~~
 
 The figures come from the whole sign-off run (``signoff run
-signoff/fidmux.toml -D set=all``) of 2026-12-20 on the tree of commit
-1f06893, which ended SIGNOFF OPEN.
+signoff/fidmux.toml -D set=all``) of 2026-12-20 on commit 593fbab, which
+ended SIGNOFF OPEN.
 
 ========================  ======  ======  =================
 figure                    tt      ss      row
 ========================  ======  ======  =================
-glitch.fidmux_pct         3.31    3.21    at most 10
+glitch.fidmux_pct         3.17    3.05    at most 10
 glitch.aoi_pct            103     103.3   at least 50
-glitch.fidmux_held_pct    2.60    3.52    at most 5
+glitch.fidmux_held_pct    2.39    3.53    at most 5
 glitch.float_held_pct     23.08   23.08   at least 10
-glitch.fidmux_peak_pct    21.30   21.37   printed
+glitch.fidmux_peak_pct    21.78   21.89   printed
 kit_pct                   1.29    1.18    printed
 kit_held_pct              1.11    1.99    printed
 kit_peak_pct              15.80   15.49   printed
@@ -124,17 +124,17 @@ At tt_025C_1v80:
 skew    plain                      held
 (ns)    mux2i_1   a22oi    kit     mux2i_1   a22oi    kit     undriven
 ======  ========  =======  ======  ========  =======  ======  =========
--0.5    3.31      91.2     0.84    0.04      0.01     0.04    23.1
--0.2    3.31      40.1     0.84    0.04      0.01     0.04    23.1
--0.1    3.31      14.9     0.84    0.04      0.01     0.04    23.1
-0       3.31      3.1      0.84    0.04      0.01     0.04    23.1
-0.05    3.31      3.8      0.84    0.04      0.01     0.04    23.1
-0.1     3.31      4.7      0.84    0.04      0.01     0.04    23.1
-0.2     3.31      30.0     0.84    0.04      0.02     0.04    23.1
-0.5     3.31      89.7     0.84    0.04      0.03     0.04    23.1
-1       3.31      102.8    0.84    0.04      5.28     0.04    23.1
-1.5     3.31      103.0    0.84    0.04      99.92    0.04    23.1
-2       3.31      103.0    0.84    0.04      99.92    0.04    23.1
+-0.5    3.17      91.2     0.84    0.05      0.01     0.04    23.1
+-0.2    3.17      40.1     0.84    0.05      0.01     0.04    23.1
+-0.1    3.17      14.9     0.84    0.05      0.01     0.04    23.1
+0       3.17      3.1      0.84    0.05      0.01     0.04    23.1
+0.05    3.17      3.8      0.84    0.05      0.01     0.04    23.1
+0.1     3.17      4.7      0.84    0.05      0.01     0.04    23.1
+0.2     3.17      30.0     0.84    0.05      0.02     0.04    23.1
+0.5     3.17      89.7     0.84    0.05      0.03     0.04    23.1
+1       3.17      102.8    0.84    0.05      5.28     0.04    23.1
+1.5     3.17      103.0    0.84    0.05      99.92    0.04    23.1
+2       3.17      103.0    0.84    0.05      99.92    0.04    23.1
 ======  ========  =======  ======  ========  =======  ======  =========
 
 At ss_100C_1v60:
@@ -143,17 +143,17 @@ At ss_100C_1v60:
 skew    plain                      held
 (ns)    mux2i_1   a22oi    kit     mux2i_1   a22oi    kit     undriven
 ======  ========  =======  ======  ========  =======  ======  =========
--0.5    3.21      73.7     1.00    0.19      0.07     0.23    23.1
--0.2    3.21      27.1     1.00    0.19      0.07     0.23    23.1
--0.1    3.21      10.2     1.00    0.19      0.07     0.23    23.1
-0       3.21      3.3      1.00    0.19      0.07     0.23    23.1
-0.05    3.21      3.7      1.00    0.19      0.07     0.23    23.1
-0.1     3.21      4.0      1.00    0.19      0.08     0.23    23.1
-0.2     3.21      17.3     1.00    0.19      0.08     0.23    23.1
-0.5     3.21      66.7     1.00    0.19      0.16     0.23    23.1
-1       3.21      100.8    1.00    0.19      26.76    0.23    23.1
-1.5     3.21      103.2    1.00    0.19      99.07    0.23    23.1
-2       3.21      103.3    1.00    0.19      99.07    0.23    23.1
+-0.5    3.05      73.7     1.00    0.25      0.07     0.23    23.1
+-0.2    3.05      27.1     1.00    0.25      0.07     0.23    23.1
+-0.1    3.05      10.2     1.00    0.25      0.07     0.23    23.1
+0       3.05      3.3      1.00    0.25      0.07     0.23    23.1
+0.05    3.05      3.7      1.00    0.25      0.07     0.23    23.1
+0.1     3.05      4.0      1.00    0.25      0.08     0.23    23.1
+0.2     3.05      17.3     1.00    0.25      0.08     0.23    23.1
+0.5     3.05      66.7     1.00    0.25      0.16     0.23    23.1
+1       3.05      100.8    1.00    0.25      26.76    0.23    23.1
+1.5     3.05      103.2    1.00    0.25      99.07    0.23    23.1
+2       3.05      103.3    1.00    0.25      99.07    0.23    23.1
 ======  ========  =======  ======  ========  =======  ======  =========
 
 The a22oi mux glitches wherever both of its select inputs are low for a
@@ -161,7 +161,7 @@ while: with S falling and the complement late, and with S rising and the
 complement early. Its held offset grows once the complement arrives after
 the read point, 1.25 ns after S, because it is then still driving the wrong
 rail. mux2i_1 and the kit's mux2i_1 do not depend on the skew. The plain
-excursion of mux2i_1 (3.3%) is the step that S couples onto Y through the
+excursion of mux2i_1 (3.2%) is the step that S couples onto Y through the
 select gates.
 
 .. figure:: glitch_held.svg
@@ -174,7 +174,7 @@ With the slowest S edge the worst lanes give:
 =========================  ======  ======
 held offset (%)            tt      ss
 =========================  ======  ======
-mux2i_1                    2.60    3.52
+mux2i_1                    2.39    3.53
 kit mux2i_1                1.11    1.99
 a22oi mux                  0.86    1.19
 undriven node (least)      23.08   23.08
@@ -188,5 +188,216 @@ select inverter of mux2i_1, brings the complement out on a pin SB, and has
 the bench drive SB from the skewed source. ``signoff`` rebuilds the
 schematic netlist, the layout and the extraction of the patched cell and
 runs glitch_held alone. In the run above the fault was caught: the held
-offset rose to 21.27% at tt and 21.15% at ss, because the output floats
+offset rose to 21.74% at tt and 21.67% at ss, because the output floats
 through the skews of 1.5 and 2 ns.
+
+Comparison bench
+----------------
+
+``benches/compare.sp`` drives mux2i_1, the kit's mux2i_1 and the a22oi mux
+(sky130_fd_sc_hd__a22oi_1 with S on A1, A1 on A2, the complement of S from a
+sky130_fd_sc_hd__inv_1 on B1 and A0 on B2) from the same sources. Every
+output drives 10 fF and every edge is a 100 ps ramp. Each mux draws its
+VPWR, its S and its A0 through zero-volt sources of its own, so their
+currents are measured apart. A1 is shared.
+
+The sources (``benches/compare.drive``) run six phases of 5 ns in one
+transient. The levels of a phase are set at its start, and the moving input
+rises 1.5 ns and falls 3.2 ns into it.
+
+=======  ======  ======  ======  =============================
+phase    S       A0      A1      output
+=======  ======  ======  ======  =============================
+same0    moves   0       0       held
+same1    moves   1       1       held
+diff01   moves   0       1       switches on each S edge
+diff10   moves   1       0       switches on each S edge
+data0    0       moves   0       switches on each A0 edge
+data1    0       moves   1       switches on each A0 edge
+=======  ======  ======  ======  =============================
+
+Measures
+~~~~~~~~
+
+``benches/compare.meas`` holds the measure statements of one phase, and the
+tests run the same file. ``benches/compare.run`` runs the transient and
+applies them to each mux and phase.
+
+===========  ================================================================
+measure      definition
+===========  ================================================================
+energy       VDD times the charge drawn from VPWR from 0.5 ns before the
+             moving input rises to 1.7 ns after it falls, one full cycle
+charge       the charge that the moving input draws from 0.5 ns before it
+             rises until it starts to fall, so its rising edge only
+transition   (energy + VDD x charge) / 2, the energy of one transition of the
+             moving input
+rise, fall   from the moving input crossing VDD/2 on its rising (falling)
+             edge to the output's next crossing of VDD/2
+===========  ================================================================
+
+The charge on S comes from the clock driver in a serializer, and on its
+rising edge the supply of the mux delivers little more than short-circuit
+current. The transition figure therefore adds VDD times that charge to the
+supply energy of the cycle before halving, the same way for all three muxes
+(review finding R2-1). With 4.5 fF on S and 1.5 fF switched inside, against
+3 fF and 2 fF, the supply alone reads 0.75 of the other mux and this figure
+1.2.
+
+``benches/compare.tcl``, which ``signoff`` runs after the deck, derives the
+figures of each mux. A phase in which a measure finds no point fails the run.
+
+=======================  =========================================  ===============
+figure                   definition                                 row
+=======================  =========================================  ===============
+energy_s_fj              transition, mean of same0 and same1
+energy_s_diff_fj         transition, mean of diff01 and diff10
+energy_a_fj              transition, mean of data0 and data1
+delay_s_ps               slowest of the four arcs of diff01 and
+                         diff10
+delay_a_ps               slowest of the four arcs of data0 and
+                         data1
+compare.energy_s_ratio   energy_s_fj of mux2i_1 over the kit's      select_energy,
+                                                                    at most 1
+compare.delay_s_ratio    delay_s_ps of mux2i_1 over the kit's       select_delay,
+                                                                    at most 1.3
+compare.delay_a_ratio    delay_a_ps of mux2i_1 over the kit's       data_delay,
+                                                                    at most 1.3
+aoi_*_ratio              the a22oi mux over the kit's mux2i_1       printed
+=======================  =========================================  ===============
+
+The stretch rows select_energy_stretch (at most 0.6) and delay_stretch (at
+most 1.0) are printed beside the rows and gate nothing.
+
+``tests/compare.test`` runs the measures on circuits of known figures
+(``tests/cases/compare/measure.sp``). A bare 10 fF on S reads C V\ :sup:`2`
+a cycle within 2%, and 10 fF charged from VPWR and emptied on every edge
+reads C V\ :sup:`2` a cycle from the supply. An input that draws C V only
+while it falls reads no charge. An RC of 100 ps on the rising and 200 ps on
+the falling output edge gives each arc its hand figure from the ramp
+response within 2%, in both senses of the output, so a swapped edge is
+caught. The post script is tested for the slower arc in either order, the
+sense of the ratios, and logs that are garbled, cut short or missing a
+phase or a mux.
+
+Results
+~~~~~~~
+
+From the whole sign-off run of 2026-12-20 on commit 593fbab (extracted
+netlists):
+
+===============================  =========  =========  =========
+figure at tt_025C_1v80           mux2i_1    kit        a22oi
+                                            mux2i_1    mux
+===============================  =========  =========  =========
+S transition, A0 = A1 (fJ)       11.23      14.51      14.16
+S transition, A0 != A1 (fJ)      30.55      38.69      36.72
+A0 transition (fJ)               28.14      26.32      27.81
+S charge on its rise, A0 = A1    6.00       8.58       8.13
+(fC, mean of same0 and same1)
+slowest S to Y (ps)              276.5      280.6      266.6
+slowest A0 to Y (ps)             267.5      246.5      255.0
+===============================  =========  =========  =========
+
+===============================  =========  =========  =========
+figure at ss_100C_1v60           mux2i_1    kit        a22oi
+                                            mux2i_1    mux
+===============================  =========  =========  =========
+S transition, A0 = A1 (fJ)       9.02       11.49      11.32
+S transition, A0 != A1 (fJ)      24.56      30.94      29.59
+A0 transition (fJ)               22.48      21.08      22.19
+slowest S to Y (ps)              409.7      409.1      390.8
+slowest A0 to Y (ps)             383.8      353.0      366.5
+===============================  =========  =========  =========
+
+==========================  ======  ======  ================
+row                         tt      ss      limit
+==========================  ======  ======  ================
+select_energy               0.774   0.785   at most 1
+select_delay                0.985   1.001   at most 1.3
+data_delay                  1.085   1.087   at most 1.3
+select_energy_stretch       0.774   0.785   at most 0.6, missed
+delay_stretch               0.985   1.001   at most 1.0, missed at ss
+==========================  ======  ======  ================
+
+An idle select edge of mux2i_1 costs 0.77 of the kit's, because S carries
+3.3 fF against the kit's 4.8 fF and the inner complement is small. The
+data edge costs 1.07 of the kit's, because A0 and A1 drive wider data
+devices. The slowest arc of mux2i_1 is S rising with A0 = 1 and A1 = 0
+(Y rising through the p stack of A1 and sb), and of the data arcs A0
+falling.
+
+Select-energy study
+-------------------
+
+The study sizes the devices that S and its complement drive: the select
+inverter (n and p) and the select devices of both branches (n and p), which
+sit next to Y. The data devices keep their widths. ``studies/energy/energy.sp``
+holds a copy of the mux2i_1 schematic whose select widths are parameters, and
+runs the comparison phases (``benches/compare.run``) on it, on the cell's own
+schematic and on the kit's mux2i_1 for each of 16 fixed points. For each
+point it also runs the 100 slowest-edge lanes of the glitch bench on a
+coupled copy and keeps the largest held offset. ``make energy-study`` runs it
+with ``signoff sim ... energy --schematic`` at both corners, and
+``studies/energy/energy.tcl`` writes ``doc/energy_study.csv``, from which
+``studies/energy/energy.gp`` draws ``doc/energy_study.svg``. No row uses the
+bench, so the whole sign-off does not run it.
+
+The chosen point has the least energy per S transition at tt among the
+points whose select and data delay ratios are within the rows select_delay
+and data_delay (at most 1.3) and whose held offset is within glitch_held (at
+most 5%), at both corners. The script also checks that the copy at the
+cell's own widths reads as the cell's schematic within 0.5% in energy and
+in both delays, so the copy cannot drift from the cell.
+
+The figures come from ``make energy-study`` of 2026-12-20 on commit 593fbab
+(schematic netlists, 100 ps edges, 10 fF loads). E is the energy of one S
+transition with A0 = A1, the ratios are over the kit's mux2i_1, and held is
+the largest held offset of the slowest-edge lanes at ss_100C_1v60.
+
+=====  ===========  ===========  ======  =======  ========  ===========  ===========  =======  ======
+point  inverter     select       E (fJ)  slowest  E         S delay      A0 delay     held ss  within
+       n / p        n / p        tt      (ps) tt  ratio tt  ratio tt/ss  ratio tt/ss  (%)
+=====  ===========  ===========  ======  =======  ========  ===========  ===========  =======  ======
+1      0.42 / 0.42  0.42 / 0.42  6.18    387      0.58      1.52 / 1.67  1.72 / 1.88  2.10     no
+2      0.42 / 0.42  0.42 / 0.55  6.54    331      0.61      1.31 / 1.34  1.47 / 1.50  1.96     no
+3      0.42 / 0.42  0.42 / 0.65  6.80    302      0.64      1.20 / 1.22  1.34 / 1.35  2.10     no
+4      0.42 / 0.42  0.5 / 0.65   7.07    308      0.66      1.23 / 1.25  1.37 / 1.38  2.22     no
+5      0.42 / 0.42  0.42 / 0.74  7.04    285      0.66      1.13 / 1.14  1.26 / 1.26  2.23     yes
+6      0.42 / 0.42  0.42 / 0.84  7.29    271      0.69      1.08 / 1.08  1.20 / 1.20  2.38     yes
+7      0.42 / 0.42  0.5 / 0.84   7.56    276      0.71      1.10 / 1.11  1.23 / 1.22  2.49     yes
+8      0.42 / 0.42  0.65 / 1     8.47    269      0.80      1.09 / 1.10  1.20 / 1.19  2.82     yes
+9      0.42 / 0.55  0.42 / 0.42  6.55    387      0.62      1.53 / 1.68  1.72 / 1.88  2.11     no
+10     0.42 / 0.55  0.42 / 0.55  6.91    331      0.65      1.31 / 1.34  1.47 / 1.50  2.00     no
+11     0.42 / 0.55  0.42 / 0.65  7.17    302      0.67      1.20 / 1.22  1.34 / 1.35  2.14     no
+12     0.42 / 0.55  0.5 / 0.65   7.44    308      0.70      1.23 / 1.25  1.37 / 1.38  2.26     no
+13     0.42 / 0.55  0.42 / 0.74  7.41    285      0.70      1.14 / 1.15  1.26 / 1.26  2.27     yes
+14     0.42 / 0.55  0.42 / 0.84  7.67    272      0.72      1.08 / 1.09  1.21 / 1.20  2.42     yes
+15     0.42 / 0.55  0.5 / 0.84   7.94    276      0.75      1.11 / 1.12  1.23 / 1.22  2.52     yes
+16     0.42 / 0.55  0.65 / 1     8.85    269      0.83      1.09 / 1.10  1.20 / 1.19  2.82     yes
+=====  ===========  ===========  ======  =======  ========  ===========  ===========  =======  ======
+
+Point 5 was chosen: inverter n 0.42 and p 0.42, select devices n 0.42 and
+p 0.74. mux2i_1 had the sizes of point 15 before the study and was redrawn
+and characterised again at point 5. Its energy falls by 11% on the
+schematics, and by 7% on the extracted netlists, where the comparison bench
+gives an energy ratio of 0.774 against 0.829 before. Below p 0.74 the data
+delay ratio passes 1.3 on the schematics, because the p select device is in
+series with the data device on the slow edge, Y rising. A wider select n
+device costs energy and buys no delay, since the rising output is the slow
+one.
+
+The schematic ratios of mux2i_1 read higher than the extracted ones: the
+data delay ratio is 1.26 at point 5 on the schematics and 1.09 extracted.
+The schematic netlist gives every diffusion its own 0.29 um contact strip,
+where the layout shares the inner nodes of the stacks, and the kit's
+schematic has no wiring. The choice is therefore conservative, and points 2
+to 4 were not tried on extracted layouts. The study's held offsets are
+likewise lower than the glitch bench's on the extracted cell (2.23% at point
+5 against 3.53%).
+
+.. figure:: energy_study.svg
+
+   Energy per S transition against the slowest delay from S or A0, at tt,
+   for every point of the study, the cell as drawn (point 5) and the kit's
+   mux2i_1.

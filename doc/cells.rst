@@ -30,9 +30,9 @@ cell     devices
 inv_1    n 0.65, p 1.00
 einv_1   TE inverter n 0.42, p 0.42. VPWR to Z: p(A) 1.00, p(teb) 1.00.
          VGND to Z: n(A) 0.65, n(TE) 0.65
-mux2i_1  S inverter n 0.42, p 0.55. Branch 0: p(A0) 1.10, p(S) 0.84,
-         n(A0) 0.80, n(sb) 0.50. Branch 1: p(A1) 1.06, p(sb) 0.84,
-         n(A1) 0.68, n(S) 0.50
+mux2i_1  S inverter n 0.42, p 0.42. Branch 0: p(A0) 1.10, p(S) 0.74,
+         n(A0) 0.80, n(sb) 0.42. Branch 1: p(A1) 1.06, p(sb) 0.74,
+         n(A1) 0.68, n(S) 0.42
 dfp_1,   22 devices: clock inverter n 0.42, p 0.42; D inverter n 0.42,
 dfn_1    p 0.65; master and slave pass gates n 0.42, p 0.42; latch
          inverters n 0.65, p 1.00 (master) and n 0.42, p 1.00 (slave);
@@ -62,16 +62,21 @@ low. In a serializer S is a clock, whose slews lie well under the limit.
 The table gives the largest held offset of the coupled glitch run for each S
 slew, with the neighbour moved from half a ramp before S starts to the end of
 the ramp (the slow lanes of ``benches/glitch.sp``, run by ngspice on the
-extracted netlists on 2026-12-20 with the slew set to each value in turn).
-The row glitch_held allows 5% of VDD.
+extracted netlists of commit 593fbab on 2026-12-20 with the slew set to each
+value in turn, and the lanes started 1 ns later for 1.5 ns). The row
+glitch_held allows 5% of VDD.
 
 =============  ===============  ===============  ===================
 S slew (ns)    mux2i_1, tt (%)  mux2i_1, ss (%)  kit mux2i_1, ss (%)
 =============  ===============  ===============  ===================
-0.651          2.60             3.52             1.99
-1.0            2.54             5.05             2.91
-1.5            2.95             7.75             4.27
+0.651          2.39             3.53             1.99
+1.0            2.55             5.25             2.91
+1.5            2.83             13.18            4.27
 =============  ===============  ===============  ===================
+
+The select devices of the select-energy study (n 0.42, p 0.74) leave the
+limit unchanged, at 3.53% against 3.52% with the earlier n 0.50 and p 0.84,
+but they fall off faster past it. At 1.5 ns the earlier sizes gave 7.75%.
 
 The worst case is S rising with A0 = A1 = 0, the neighbour falling about
 0.1 ns before S starts to move.
@@ -79,35 +84,42 @@ The worst case is S rising with A0 = A1 = 0, the neighbour falling about
 Figures beside the kit
 ----------------------
 
-The figures below are read from the committed Liberty
-``lib/fidmux__tt_025C_1v80.lib`` (characterisation of 2026-12-19 on the
+mux2i_1 is compared with sky130_fd_sc_hd__mux2i_1 and the a22oi mux by the
+comparison bench (``doc/benches.rst``), which drives all three from the same
+100 ps edges into 10 fF. The energies and delays below come from that bench
+in the whole sign-off run of 2026-12-20 on commit 593fbab, at tt_025C_1v80.
+Pin capacitances are read from the committed Liberty
+``lib/fidmux__tt_025C_1v80.lib`` (characterisation of 2026-12-20 on the
 netlists of ``signoff extract``) and from the kit's
-``sky130_fd_sc_hd__tt_025C_1v80.lib``. Delays are the slowest arc of the pin at
-an input slew of 0.1224 ns and a load of 9.4 fF (the kit's table is
-interpolated to that load).
+``sky130_fd_sc_hd__tt_025C_1v80.lib``.
 
-mux2i_1 against sky130_fd_sc_hd__mux2i_1:
-
-==========================================  ==========  ===============
-figure                                      mux2i_1     kit mux2i_1
-==========================================  ==========  ===============
-area (um2)                                  12.787      10.010
-S capacitance (fF)                          3.57        4.65
+==========================================  ==========  ===========  =========
+figure                                      mux2i_1     kit mux2i_1  a22oi mux
+==========================================  ==========  ===========  =========
+area (um2)                                  12.787      10.010       11.261
+S capacitance (fF)                          3.33        4.65
 A0, A1 capacitance (fF)                     3.17, 3.02  2.21, 2.26
-S internal energy per transition, A0 = A1   6.53 to     7.08
-(fJ, mean of rise and fall)                 6.84
-S energy per transition with its driver's   12.3 to     14.6
-charge, C V2 / 2 added (fJ)                 12.6
-S to Y delay, rise / fall (ps)              277 / 221   289 / 183
-A0 to Y delay, rise / fall (ps)             276 / 119   242 / 124
-A1 to Y delay, rise / fall (ps)             280 / 125   254 / 128
-==========================================  ==========  ===============
+S transition, A0 = A1, with the charge      11.23       14.51        14.16
+that S draws (fJ)
+S transition, A0 != A1 (fJ)                 30.55       38.69        36.72
+A0 transition (fJ)                          28.14       26.32        27.81
+slowest S to Y (ps)                         276.5       280.6        266.6
+slowest A0 to Y (ps)                        267.5       246.5        255.0
+==========================================  ==========  ===========  =========
 
-With its driver's charge counted, one select transition of mux2i_1 costs 0.84
-to 0.86 of the kit's. Its slowest delay is the S fall, 1.21 times the kit's.
-The comparison bench of the plan, which drives both muxes from the same edges,
-is not built yet, so the specification's rows on select energy and delay are
-still open in ``signoff/pending``.
+One idle select transition of mux2i_1 costs 0.77 of the kit's (0.79 at
+ss_100C_1v60), its slowest select arc is 0.99 of the kit's (1.00 at ss) and
+its slowest data arc 1.09. The area of the a22oi mux is that of a22oi_1 and
+inv_1 together.
+
+The select devices and the select inverter were sized by the select-energy
+study (``doc/benches.rst``), which took them from n 0.50 and p 0.84 with an
+inverter p of 0.55 down to the point of lowest energy whose delays stay
+within the rows select_delay and data_delay on the schematics, with
+glitch_held still met. The plan's aim of 0.6 of the kit's select energy with
+no delay over the kit's is not reached. The lowest point of the study, every
+select device at 0.42 um, reads 0.58 on the schematics at 1.5 to 1.9 times
+the kit's delay.
 
 inv_1 and einv_1 against the kit's inv_1 and einvp_1:
 

@@ -105,8 +105,12 @@ Cases of the second review
      - The comparison bench takes the energy of one S transition as half of
        the VPWR energy over a full S cycle plus VDD times the charge that S
        draws on its rising edge, the same way for all three muxes.
-     - ``benches/compare.sp``: not built yet, row ``plan:bench:compare``.
-       ``doc/cells.rst`` reports S capacitance and internal energy apart.
+     - ``benches/compare.sp`` under rows select_energy, select_delay and
+       data_delay, in the whole sign-off run of 2026-12-20 on commit
+       593fbab (energy ratio 0.774 at tt and 0.785 at ss).
+       ``tests/compare.test`` checks that a bare 10 fF on S reads
+       C V\ :sup:`2` a cycle and that charge drawn on the falling edge reads
+       zero.
    * - R2-2
      - The wave 1 block has no filler. Gaps of one, two and three sites leave
        n-wells 0.10, 0.58 and 1.06 um apart, under the 1.27 um spacing, and a

@@ -27,7 +27,8 @@ The row template (0.48 x 3.33 um site `fidmux_unit`) is described in
 
 The wave 1 block, a DDR output serializer of these cells placed and routed by
 OpenROAD, is described in `doc/block.rst`. The benches that `signoff` runs on
-the extracted cells (`benches/`) and their figures are in `doc/benches.rst`.
+the extracted cells (`benches/`), the select-energy study (`studies/energy/`)
+and their figures are in `doc/benches.rst`.
 
 ## Use
 
@@ -37,6 +38,7 @@ On a fresh machine, from the repository root:
     make block    # the serializer block, placed and routed, into build/block/
     make test     # unit tests and the whole sign-off; fails when either fails
     make glitch-figures   # doc/ tables and plot of the glitch bench, from the last sign-off
+    make energy-study     # the select-energy study on the schematics, its doc/ table and plot
 
 `make update` copies the rebuilt LEF, Liberty and Verilog over the committed
 views in `lef/`, `lib/` and `verilog/`. CI runs `.ci/run`, which installs its
@@ -51,8 +53,8 @@ PDK in `$PDK_ROOT`:
 |---|---|
 | xschem | schematics, netlisted in batch with the kit's xschemrc |
 | Magic | layout (Tcl through `tech/template.tcl`), GDS and LEF |
-| ngspice | characterisation (`char/`), the glitch measures' own tests |
-| gnuplot (Debian gnuplot-nox) | the glitch plot in `doc/`, not needed by `make test` |
+| ngspice | characterisation (`char/`), the own tests of the glitch and comparison measures |
+| gnuplot (Debian gnuplot-nox) | the glitch and select-energy plots in `doc/`, not needed by `make test` |
 | OpenROAD | the block's floorplan, placement and routing (`block/flow.tcl`) |
 | KLayout (klayout module of `$PYTHON_EXE`) | the block's GDS from the cells' GDS |
 | Icarus Verilog | the block's bit-order test |
