@@ -84,17 +84,18 @@ proc compare::mean {args} {
 
 # one circuit's figures: energies of one transition in fJ, slowest delays in ps
 proc compare::circuit {measured} {
-    set get {{phase field} {upvar measured measured; dict get $measured $phase $field}}
-    set arcs {{phases} {
-        upvar measured measured
-        concat {*}[lmap phase $phases {dict values [dict filter [dict get $measured $phase] key rise fall]}]
-    }}
-    return [dict create \
-        energy_s [compare::mean [apply $get same0 transition] [apply $get same1 transition]] \
-        energy_s_diff [compare::mean [apply $get diff01 transition] [apply $get diff10 transition]] \
-        energy_a [compare::mean [apply $get data0 transition] [apply $get data1 transition]] \
-        delay_s [compare::slowest {*}[apply $arcs {diff01 diff10}]] \
-        delay_a [compare::slowest {*}[apply $arcs {data0 data1}]]]
+    set figures {}
+    foreach {name phases} {energy_s {same0 same1} energy_s_diff {diff01 diff10} energy_a {data0 data1}} {
+        dict set figures $name [compare::mean {*}[lmap phase $phases {dict get $measured $phase transition}]]
+    }
+    foreach {name phases} {delay_s {diff01 diff10} delay_a {data0 data1}} {
+        set arcs {}
+        foreach phase $phases {
+            lappend arcs [dict get $measured $phase rise] [dict get $measured $phase fall]
+        }
+        dict set figures $name [compare::slowest {*}$arcs]
+    }
+    return $figures
 }
 
 proc compare::figures {found} {

@@ -121,6 +121,12 @@ no delay over the kit's is not reached. The lowest point of the study, every
 select device at 0.42 um, reads 0.58 on the schematics at 1.5 to 1.9 times
 the kit's delay.
 
+The figures of inv_1, einv_1 and the flip-flops are read from the same
+Liberty files. Delays are the slowest arc of the pin at an input slew of
+0.1224 ns and a load of 9.4 fF (the kit's table is interpolated to that
+load). The characterisation of 2026-12-20 changed only mux2i_1 in the
+Liberty.
+
 inv_1 and einv_1 against the kit's inv_1 and einvp_1:
 
 ==========================  ===========  =========  ===========  ===========

@@ -90,15 +90,11 @@ proc energy::points {text} {
     return $points
 }
 
-# largest value of a row of the limits file
+# the max of a row of the limits file
 proc energy::limit {text row} {
-    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
-        set start [lindex $block 1]
-        set rest [string range $text [expr {$start + 1}] end]
-        set next [string first {[[} $rest]
-        set body [expr {$next < 0 ? $rest : [string range $rest 0 [expr {$next - 1}]]}]
-        if {[regexp -line {^name = "([^"]*)"} $body -> name] && $name eq $row} {
-            if {![regexp -line {^max = (\S+)$} $body -> value] || ![string is double -strict $value]} {
+    foreach block [split [string map {"\[\[" \x00} $text] \x00] {
+        if {[regexp -line {^name = "([^"]*)"} $block -> name] && $name eq $row} {
+            if {![regexp -line {^max = (\S+)$} $block -> value] || ![string is double -strict $value]} {
                 error "row $row has no max"
             }
             return $value
@@ -115,7 +111,6 @@ proc energy::ratio {point circuit name} {
 # one line a point; within is 1 where both delay rows and the held row hold at both corners
 proc energy::table {typical slow limits} {
     variable sizes
-    variable same
     if {[lsort -integer [dict keys $typical]] ne [lsort -integer [dict keys $slow]]} {
         error "the two corners ran other points"
     }
