@@ -116,10 +116,10 @@ test measure-4 {each edge of the input is timed to its own output edge, 100 ps r
 
 test measure-5 {the same input does draw C V while it falls, outside the counted window} -body {
     measured
-    if {![regexp -line {^falling edge charge (\S+)$} $::output -> charge]} {
+    if {![regexp -line {^falling edge charge (\S+)$} $::output -> fell]} {
         error "ngspice printed no falling edge charge"
     }
-    near $charge [expr {10 * 1.8}] 0.02
+    near $fell $charge 0.02
 } -result 1
 
 test slowest-1 {the slower of two delays is picked in either order} -body {
