@@ -177,6 +177,22 @@ test figures-11 {a phase measured twice fails} -body {
     post $cases/twice.log
 } -result {1 {compare: phase data0 of fidmux is in the log twice}}
 
+test figures-13 {a deck whose output never switches prints no figures, and the post script fails on it} -body {
+    set folder [file join $::root build tests compare_dead]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::cases dead.sp] [file join $::root benches compare.drive] \
+        [file join $::root benches compare.run] [file join $::root benches compare.meas] $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b dead.sp > run.log 2>@1}
+    cd $here
+    lindex [post [file join $folder run.log]] 1
+} -result {compare: ngspice: phase diff01 circuit dead: a measure found no point}
+
 test figures-12 {a missing log fails} -body {
     post $cases/none.log
 } -result [list 1 "compare: no log $cases/none.log"]
