@@ -108,9 +108,13 @@ kit_peak_pct              15.80   15.49   printed
 
 The held offset of mux2i_1 is largest in the slowest S edge lanes, with S
 rising, A0 = A1 = 0 and the neighbour falling just before S starts to move.
-The locked goal on glitch.fidmux_peak_pct is not evaluated, because the
-goals of ``signoff`` see no bench figure (row of ``signoff/pending``). The
-stretch row glitch_peak records the figure instead.
+The peak gates nothing. Before any driver can act, the neighbour's 3 fF
+shares its step with about 14 fF at the output of a driven mux and of a
+floating one alike, so both reach nearly the same peak and only the held
+offset tells them apart. The stretch row glitch_peak prints the figure at
+every corner without judging it, because the goals of ``signoff`` see only
+the run's own figures (areas, wiring, specification rows) and never a
+bench's.
 
 Worst lane of each skew with the fast S edge, over both S edges and both
 data levels, in % of VDD: the plain excursion and the held offset of the
