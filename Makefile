@@ -42,11 +42,13 @@ BLOCK_LEF := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef tech/fidmu
 block: $(BLOCK).gds
 
 $(BLOCK).odb $(BLOCK).def $(BLOCK).v build/block/placed.def &: block/flow.tcl block/serializer.v \
-		$(BLOCK_LEF) tech/tracks.tcl tech/pdn.tcl $(CORNERS:%=lib/fidmux__%.lib) block/taps.tcl
+		$(BLOCK_LEF) tech/tracks.tcl tech/pdn.tcl $(CORNERS:%=lib/fidmux__%.lib) block/taps.tcl \
+		block/antennas.tcl tech/area.tcl signoff/pending
 	@mkdir -p build/log build/block
 	@rm -f build/block/*.odb build/block/*.def build/block/*.v build/block/*.gds build/block/*.rpt
 	openroad -exit block/flow.tcl > build/log/block.txt 2>&1 || { tail -20 build/log/block.txt; exit 1; }
 	@grep -E '^(routing|antenna) violations' build/log/block.txt
+	tclsh block/antennas.tcl build/block/antennas.rpt build/log/block.txt signoff/pending
 	tclsh block/taps.tcl build/block/placed.def $(CELLS:%=lef/fidmux__%.lef)
 
 $(BLOCK).gds: $(BLOCK).def block/stream.py $(BLOCK_LEF) $(GDS)

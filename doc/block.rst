@@ -85,6 +85,8 @@ fill                   ``filler_placement`` with tap_1 in every gap, then
                        ``check_placement``
 routing                met1 to met5, global and detailed; the run fails on
                        any violation left or any unrouted net
+antennas               ``check_antennas`` on the routed wires, judged by
+                       ``block/antennas.tcl`` after the run
 =====================  ====================================================
 
 OpenROAD's tapcell places a checkerboard. In each row the taps stand twice
@@ -132,6 +134,19 @@ retimer is a dfn_1 (``tests/cases/block/serializer_dfn_retimer.v``) is
 reported out of order. Icarus does not run the models' timing checks, and the
 routed netlist has no back-annotated delays, so the test checks connectivity
 and bit order, not timing.
+
+``make block`` fails when ``check_antennas`` reports a violation on a net
+that has no row ``plan:block:antenna:NET`` in ``signoff/pending``, with the
+net named exactly as the report gives it (``d[0]``). The flow does not repair
+antennas yet, so such a row is how a violation stays open and visible. A row
+whose net no longer violates also fails, and a wildcard row covers no net.
+``block/antennas.tcl`` reads the report that ``check_antennas`` writes
+(``build/block/antennas.rpt``) and the count that the flow prints from it,
+and fails on any line it does not know, on a net without its layers, or on a
+report that lists another number of nets than the count. ``signoff``'s check
+``routed`` does not judge antennas. ``tests/block_antennas.test`` holds its
+cases, which are cut from a report of the routed block checked against
+antenna ratios divided by 2000.
 
 ``block/taps.tcl`` reads the placed DEF and gives the largest distance from
 any point of a row to the nearest tap in that row. ``make block`` fails when

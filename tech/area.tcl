@@ -1,9 +1,9 @@
 # cell outline from LEF against a row's bound in the locked limits
 namespace eval area {}
 
-proc area::slurp {path what} {
+proc area::slurp {path what {reader area}} {
     if {![file readable $path]} {
-        error "area: no $what $path"
+        error "$reader: no $what $path"
     }
     set handle [open $path]
     set text [read $handle]
