@@ -104,14 +104,15 @@ proc char::Values {indent table rows} {
     return "values ([join $rows ", \\\n$indent       "]);"
 }
 
-proc char::Table {indent kind template table slews {loads {}}} {
+# where names the table file, cell and pin for the shape error
+proc char::Table {where indent kind template table slews {loads {}}} {
     set shape [expr {[llength $loads] ? [list [llength $slews] [llength $loads]] : [llength $slews]}]
     set found [llength $table]
     if {[llength $loads]} {
         lappend found {*}[lsort -unique [lmap row $table {llength $row}]]
     }
     if {$found ne $shape} {
-        error "$kind holds a table of [join $found { by }] for a grid of [join $shape { by }]"
+        error "$kind in $where holds a table of [join $found { by }] for a grid of [join $shape { by }]"
     }
     set lines [list "$kind (\"$template\") \{" "    index_1 ([char::Index $slews]);"]
     if {[llength $loads]} {
@@ -237,7 +238,7 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
     set constraints {}
     foreach table {setup hold width} {
         if {[dict exists $tables $table]} {
-            lappend constraints {*}[dict get $tables $table constraints]
+            lappend constraints {*}[char::Sourced $tables $table constraints]
         }
     }
 
@@ -260,9 +261,8 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
         if {![dict exists $tables $pin]} {
             continue
         }
-        set table [dict get $tables $pin]
-        lappend arcs {*}[dict get $table arcs]
-        lappend powers {*}[dict get $table power]
+        lappend arcs {*}[char::Sourced $tables $pin arcs]
+        lappend powers {*}[char::Sourced $tables $pin power]
     }
     foreach pin [dict get $cell inputs] {
         set capacitance [dict get $static capacitance $pin]
@@ -276,14 +276,15 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
             "            max_transition : [char::Number [lindex $own end]];" \
             "            related_ground_pin : \"VGND\";" \
             "            related_power_pin : \"VPWR\";"
-        foreach group [dict get $static input_power] {
+        foreach group [char::Sourced $tables static input_power] {
             if {[dict get $group pin] ne $pin} {
                 continue
             }
             lappend lines "            internal_power () \{" "                when : \"[dict get $group when]\";"
             foreach edge {rise fall} {
                 if {[dict exists $group $edge]} {
-                    lappend lines {*}[char::Table "                " ${edge}_power energy_slew [dict get $group $edge] $own]
+                    lappend lines {*}[char::Table [char::Where $group $name $pin] "                " ${edge}_power energy_slew \
+                        [dict get $group $edge] $own]
                 }
             }
             lappend lines "            \}"
@@ -298,7 +299,8 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
                 "                related_pin : \"[dict get $group related]\";" \
                 "                timing_type : \"[dict get $group type]\";"
             foreach kind {rise_constraint fall_constraint} {
-                lappend lines {*}[char::Table "                " $kind $template [dict get $group $kind] $constraint_slews $data]
+                lappend lines {*}[char::Table [char::Where $group $name $pin [dict get $group related]] "                " \
+                    $kind $template [dict get $group $kind] $constraint_slews $data]
             }
             lappend lines "            \}"
         }
@@ -323,7 +325,8 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
             set own [char::pin_slews $cell [dict get $group related] $slews]
             lappend lines "            internal_power () \{" "                related_pin : \"[dict get $group related]\";"
             foreach edge {rise fall} {
-                lappend lines {*}[char::Table "                " ${edge}_power energy_slew_load [dict get $group ${edge}_power] $own $loads]
+                lappend lines {*}[char::Table [char::Where $group $name $pin [dict get $group related]] "                " \
+                    ${edge}_power energy_slew_load [dict get $group ${edge}_power] $own $loads]
             }
             lappend lines "            \}"
         }
@@ -338,7 +341,8 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
             set own [char::pin_slews $cell [dict get $arc related] $slews]
             if {[dict get $arc type] eq "three_state_disable"} {
                 foreach kind {cell_rise cell_fall} {
-                    lappend lines {*}[char::Table "                " $kind delay_slew [dict get $arc $kind] $own]
+                    lappend lines {*}[char::Table [char::Where $arc $name $pin [dict get $arc related]] "                " \
+                        $kind delay_slew [dict get $arc $kind] $own]
                 }
                 # the output floats once disabled, so it has no transition of its own
                 foreach kind {rise_transition fall_transition} {
@@ -348,7 +352,8 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
                 }
             } else {
                 foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                    lappend lines {*}[char::Table "                " $kind delay_slew_load [dict get $arc $kind] $own $loads]
+                    lappend lines {*}[char::Table [char::Where $arc $name $pin [dict get $arc related]] "                " \
+                        $kind delay_slew_load [dict get $arc $kind] $own $loads]
                 }
             }
             lappend lines "            \}"
@@ -357,6 +362,20 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
     }
     lappend lines "    \}"
     return $lines
+}
+
+# the groups under key of one table, each with the file it was read from
+proc char::Sourced {tables table key} {
+    set file [dict get $tables $table file]
+    return [lmap group [dict get $tables $table $key] {dict set group file $file}]
+}
+
+proc char::Where {group name pin {related ""}} {
+    set where "[dict get $group file] (cell fidmux__$name, pin $pin"
+    if {$related ne ""} {
+        append where ", related $related"
+    }
+    return "$where)"
 }
 
 proc char::Capacitance {edges} {
@@ -386,7 +405,7 @@ proc char::write_liberty {corner outfile paths} {
         } elseif {[dict get $table slews] ne $slews || [dict get $table loads] ne $loads} {
             error "$path has another grid than [lindex $paths 0]"
         }
-        dict set found $name [dict get $table table] $table
+        dict set found $name [dict get $table table] [dict replace $table file $path]
     }
     set constraint_slews {}
     foreach name [lsort [dict keys $found]] {

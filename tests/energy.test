@@ -165,6 +165,16 @@ test input-1 {a missing log fails} -body {
         [write tt.log [log {8 100 100 2}]] [file join $root build tests energy none.log]
 } -result [list 1 "energy: no log [file join $root build tests energy none.log]"]
 
+test input-15 {a missing limits file is named as such} -body {
+    post [file join $root build tests energy none.toml] [file join $root cells mux2i_1 mux2i_1.tcl] \
+        [write tt.log [log {8 100 100 2}]] [write ss.log [log {8 100 100 2}]]
+} -result [list 1 "energy: no limits file [file join $root build tests energy none.toml]"]
+
+test input-16 {a missing cell layout script is named as such} -body {
+    post [file join $root signoff fidmux.limits.toml] [file join $root build tests energy none.tcl] \
+        [write tt.log [log {8 100 100 2}]] [write ss.log [log {8 100 100 2}]]
+} -result [list 1 "energy: no cell layout script [file join $root build tests energy none.tcl]"]
+
 test input-2 {a log that the deck did not finish fails} -body {
     energy::points [string map {"points 2\n" ""} [log {8 100 100 2} {9 100 100 2}]]
 } -returnCodes error -result {the log has no line "points N": the deck did not finish}

@@ -200,8 +200,8 @@ proc energy::main {arguments} {
         error "usage: tclsh studies/energy/energy.tcl LIMITS CELL_TCL TT_LOG SS_LOG"
     }
     lassign $arguments limits_path cell_path tt_path ss_path
-    set widths [energy::widths [post::read $cell_path file]]
-    set text [post::read $limits_path file]
+    set text [post::read $limits_path "limits file"]
+    set widths [energy::widths [post::read $cell_path "cell layout script"]]
     set limits {}
     foreach row {select_delay data_delay glitch_held} {
         dict set limits $row [energy::limit $text $row]
