@@ -40,9 +40,10 @@ On a fresh machine, from the repository root:
     make glitch-figures   # doc/ tables and plot of the glitch bench, from the last sign-off
     make energy-study     # the select-energy study on the schematics, its doc/ table and plot
 
-`make update` copies the rebuilt LEF, Liberty and Verilog over the committed
-views in `lef/`, `lib/` and `verilog/`. CI runs `.ci/run`, which installs its
-Debian packages and calls `make test`.
+Every target runs on all cores unless `-j` is given (`make -j1` builds
+serially). `make update` copies the rebuilt LEF, Liberty and Verilog over the
+committed views in `lef/`, `lib/` and `verilog/`. CI runs `.ci/run`, which
+installs its Debian packages and calls `make test`.
 
 ## Tools
 
