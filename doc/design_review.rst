@@ -173,3 +173,70 @@ coupling through an off pass gate with D toggling for 60 ns; power-up on a
 20 ns supply ramp; charge sharing from a bootstrapped inner node of mux2i_1
 onto Y (at most 4.4% of VDD, against the plain run's 10%); the coupled glitch
 run as the plan defines it (held offset at most 0.27%, undriven node 23.1%).
+
+Findings of the wave 2 review
+-----------------------------
+
+The wave 2 part of the plan (its cells, the DDR margin bench and the
+OpenROAD-flow-scripts block with its clock tree and gating checks) was
+reviewed the same way, by one reviewer, from the committed tt and ss Liberty
+of wave 1 and the installed flow scripts. None of its fixes is built yet, so
+each row names the part of the plan that will cover it, and that part stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W2-1
+     - A DDR margin taken to Q crossing 50% adds the output's swing and load
+       to a race they take no part in. At the rising edge at tt with a 53 ps
+       clock slew a correct oddr_1 reads -42 to -67 ps against the 20 ps
+       minimum (ss: -44 ps), although the deselected branch has been off for
+       over 100 ps.
+     - high
+     - The margin is taken to the cell's own clock complement crossing
+       VDD/2 at both edges, and a second row, ddr_glitch, bounds the
+       excursion of Q toward the wrong rail at 10% of VDD while the
+       deselected flop changes. The locked limits carry both definitions.
+     - Not yet covered. The DDR bench ``benches/ddr.sp`` with oddr_1, under
+       rows ddr_margin and ddr_glitch, and the fault ``late_complement``
+       (rows ``plan:cell:oddr_1``, ``plan:spec:ddr_margin`` and
+       ``plan:spec:ddr_glitch``).
+   * - W2-2
+     - tapcell's checkerboard at a distance of 7 leaves 28 free sites
+       between taps, so a 30-site oddr_1 has no legal place in any row.
+     - medium
+     - From oddr_1 on, tap_1 stands at both ends of every row and at most 58
+       sites apart between them, the same in every row. The block's test
+       fails when the widest row cell is wider than the narrowest free run.
+     - Not yet covered. The tap pattern and its test come with oddr_1 (row
+       ``plan:cell:oddr_1``).
+   * - W2-3
+     - A buf_2 balanced at one load drifts with load. With an inv_1-like
+       output stage its rise and fall are 130 and 154 ps at 9.4 fF but about
+       340 and 250 ps at 66 fF, which shortens the high phase at oddr_1 by
+       about 90 ps (4.5% of a bit at 250 MHz).
+     - low
+     - buf_2's output stage has pull-up and pull-down of equal strength,
+       with rise and fall within 10% of each other over 5 to 60 fF at tt and
+       ss, and the routed block bounds the high phase at the output mux
+       within 5% of half the period at every corner.
+     - Not yet covered. The balance check comes with buf_2 (row
+       ``plan:cell:buf_2``), the high phase with the block's clock tree
+       (row ``plan:block:orfs``).
+   * - W2-4
+     - The installed flow scripts read clock buffers only from
+       CTS_BUF_LIST. CTS_BUF_CELL appears nowhere in them, so the planned
+       setting of CTS_BUF_CELL would do nothing.
+     - low
+     - The platform sets CTS_BUF_LIST, and every clock buffer of the routed
+       block is checked to be buf_2.
+     - Not yet covered. The fidmux platform and the check of the clock
+       buffers come with the block built by the flow scripts (row
+       ``plan:block:orfs``).
