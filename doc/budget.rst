@@ -3,38 +3,40 @@ CI budget
 
 ``make test`` prints the time of each stage. The table sets the stage times
 of one run of ``.ci/run`` pinned to two cores (``taskset -c 0,1``) on a clean
-clone of commit 97056a3 with an empty HOME, run on 2026-12-20 with the wave 1
+clone of commit fe5331e with an empty HOME, run on 2026-12-20 with the wave 1
 cells tap_1, inv_1, einv_1, mux2i_1, dfp_1 and dfn_1, the wave 1 serializer
-block, the glitch bench and the comparison bench, beside the plan's lines for
-the same stages.
+block with its antenna check, the glitch bench and the comparison bench,
+beside the plan's lines for the same stages.
 Nothing else ran on the machine's first two cores at the time.
 
 =================================  ==========  ==============  ================
 stage                              plan, 2     run, 2 cores    target
                                    cores
 =================================  ==========  ==============  ================
-installs and clone                 2 min       4 s             ``.ci/run``
+installs and clone                 2 min       3 s             ``.ci/run``
 schematics, layouts, LEF           3 min       2 s             ``views``
 extraction                         2 min       5 s             ``extract``
-characterisation, two corners      8 min       496 s           ``characterise``
+characterisation, two corners      8 min       386 s           ``characterise``
 block                              8 min       3 s             ``block``
-unit tests                         4 min       78 s            ``unit``
-signoff, wave 1 set                10 min      31 s            ``signoff-core``
-signoff, whole library             20 min      124 s           ``signoff-all``
-total                              57 min      743 s
+unit tests                         4 min       74 s            ``unit``
+signoff, wave 1 set                10 min      32 s            ``signoff-core``
+signoff, whole library             20 min      102 s           ``signoff-all``
+total                              57 min      607 s
 =================================  ==========  ==============  ================
 
 Characterisation holds the flip-flops' constraint searches (setup, hold and
-pulse width, 8 bisection steps at most). On two cores it is over its line, at
-496 s in the run above, 600 s on 2026-12-20 before it and 595 s and 570 s in
-two runs of 2026-12-19, and an earlier record of 268 s for the same stage
-could not be repeated. The S
-tables of mux2i_1 now end at 0.651 ns, which took 28 of their 196 runs a
-corner away without bringing the stage under its line. The stage stands as
-row ``plan:budget:characterise`` of ``signoff/pending`` until it is split or
-its grid reduced. The block stage is one OpenROAD run of about 3 s
-and the KLayout merge of the GDS. The whole-library sign-off holds the glitch
-bench at both corners, about 50 s each on one core, the comparison bench,
-about 6 s a corner, and the fault ``exposed_sel``, which rebuilds mux2i_1 and
-runs the glitch bench again. The select-energy study (``make energy-study``,
+pulse width, 8 bisection steps at most). On two cores it took 386 s in the
+run above, under its line, but 496 s and 600 s in two runs of 2026-12-20 and
+595 s and 570 s in two runs of 2026-12-19, over it, with the same runs of
+the characteriser. An earlier record of 268 s for the same stage could not be
+repeated. The S tables of mux2i_1 now end at 0.651 ns, which took 28 of their
+196 runs a corner away. The stage stands as row
+``plan:budget:characterise`` of ``signoff/pending`` until its work is cut and
+it stays under the line with the wave 2 cells as well.
+
+The block stage is one OpenROAD run of about 3 s, the antenna and tap
+readers, and the KLayout merge of the GDS. The whole-library sign-off holds
+the glitch bench at both corners, about 50 s each on one core, the comparison
+bench, about 6 s a corner, and the fault ``exposed_sel``, which rebuilds
+mux2i_1 and runs the glitch bench again. The select-energy study (``make energy-study``,
 about 4.5 minutes on two cores) is not part of ``make test``.
