@@ -238,7 +238,7 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
     set constraints {}
     foreach table {setup hold width} {
         if {[dict exists $tables $table]} {
-            lappend constraints {*}[char::Sourced $tables $table constraints]
+            lappend constraints {*}[dict get $tables $table constraints]
         }
     }
 
@@ -261,8 +261,9 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
         if {![dict exists $tables $pin]} {
             continue
         }
-        lappend arcs {*}[char::Sourced $tables $pin arcs]
-        lappend powers {*}[char::Sourced $tables $pin power]
+        set table [dict get $tables $pin]
+        lappend arcs {*}[dict get $table arcs]
+        lappend powers {*}[dict get $table power]
     }
     foreach pin [dict get $cell inputs] {
         set capacitance [dict get $static capacitance $pin]
@@ -276,14 +277,14 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
             "            max_transition : [char::Number [lindex $own end]];" \
             "            related_ground_pin : \"VGND\";" \
             "            related_power_pin : \"VPWR\";"
-        foreach group [char::Sourced $tables static input_power] {
+        foreach group [dict get $static input_power] {
             if {[dict get $group pin] ne $pin} {
                 continue
             }
             lappend lines "            internal_power () \{" "                when : \"[dict get $group when]\";"
             foreach edge {rise fall} {
                 if {[dict exists $group $edge]} {
-                    lappend lines {*}[char::Table [char::Where $group $name $pin] "                " ${edge}_power energy_slew \
+                    lappend lines {*}[char::Table [char::Where $group $name] "                " ${edge}_power energy_slew \
                         [dict get $group $edge] $own]
                 }
             }
@@ -299,7 +300,7 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
                 "                related_pin : \"[dict get $group related]\";" \
                 "                timing_type : \"[dict get $group type]\";"
             foreach kind {rise_constraint fall_constraint} {
-                lappend lines {*}[char::Table [char::Where $group $name $pin [dict get $group related]] "                " \
+                lappend lines {*}[char::Table [char::Where $group $name] "                " \
                     $kind $template [dict get $group $kind] $constraint_slews $data]
             }
             lappend lines "            \}"
@@ -325,7 +326,7 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
             set own [char::pin_slews $cell [dict get $group related] $slews]
             lappend lines "            internal_power () \{" "                related_pin : \"[dict get $group related]\";"
             foreach edge {rise fall} {
-                lappend lines {*}[char::Table [char::Where $group $name $pin [dict get $group related]] "                " \
+                lappend lines {*}[char::Table [char::Where $group $name] "                " \
                     ${edge}_power energy_slew_load [dict get $group ${edge}_power] $own $loads]
             }
             lappend lines "            \}"
@@ -341,7 +342,7 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
             set own [char::pin_slews $cell [dict get $arc related] $slews]
             if {[dict get $arc type] eq "three_state_disable"} {
                 foreach kind {cell_rise cell_fall} {
-                    lappend lines {*}[char::Table [char::Where $arc $name $pin [dict get $arc related]] "                " \
+                    lappend lines {*}[char::Table [char::Where $arc $name] "                " \
                         $kind delay_slew [dict get $arc $kind] $own]
                 }
                 # the output floats once disabled, so it has no transition of its own
@@ -352,7 +353,7 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
                 }
             } else {
                 foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                    lappend lines {*}[char::Table [char::Where $arc $name $pin [dict get $arc related]] "                " \
+                    lappend lines {*}[char::Table [char::Where $arc $name] "                " \
                         $kind delay_slew_load [dict get $arc $kind] $own $loads]
                 }
             }
@@ -364,16 +365,11 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
     return $lines
 }
 
-# the groups under key of one table, each with the file it was read from
-proc char::Sourced {tables table key} {
-    set file [dict get $tables $table file]
-    return [lmap group [dict get $tables $table $key] {dict set group file $file}]
-}
-
-proc char::Where {group name pin {related ""}} {
-    set where "[dict get $group file] (cell fidmux__$name, pin $pin"
-    if {$related ne ""} {
-        append where ", related $related"
+# the table file, cell and pins of a group, for a message
+proc char::Where {group name} {
+    set where "[dict get $group file] (cell fidmux__$name, pin [dict get $group pin]"
+    if {[dict exists $group related]} {
+        append where ", related [dict get $group related]"
     }
     return "$where)"
 }
@@ -405,7 +401,12 @@ proc char::write_liberty {corner outfile paths} {
         } elseif {[dict get $table slews] ne $slews || [dict get $table loads] ne $loads} {
             error "$path has another grid than [lindex $paths 0]"
         }
-        dict set found $name [dict get $table table] [dict replace $table file $path]
+        foreach key {arcs power input_power constraints} {
+            if {[dict exists $table $key]} {
+                dict set table $key [lmap group [dict get $table $key] {dict set group file $path}]
+            }
+        }
+        dict set found $name [dict get $table table] $table
     }
     set constraint_slews {}
     foreach name [lsort [dict keys $found]] {
