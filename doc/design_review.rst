@@ -177,12 +177,12 @@ run as the plan defines it (held offset at most 0.27%, undriven node 23.1%).
 Findings of the wave 2 review
 -----------------------------
 
-The wave 2 part of the plan (its cells, the DDR margin bench and the
-OpenROAD-flow-scripts block with its clock tree and gating checks) was
-reviewed the same way, by one reviewer, from the committed tt and ss Liberty
-of wave 1 and the installed flow scripts. None of its fixes is built yet, so
-each row names the part of the plan that will cover it, and that part stands
-in ``signoff/pending``.
+These are the findings of section Wave 2 of the design review of the fidmux
+plan, which covers the wave 2 cells, the DDR margin bench and the
+OpenROAD-flow-scripts block with its clock tree and gating checks. Its
+worked cases use the committed tt and ss Liberty of wave 1 and the installed
+flow scripts. None of the fixes is built yet, so each row names the part of
+the plan that will cover it, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -206,8 +206,8 @@ in ``signoff/pending``.
        deselected flop changes. The locked limits carry both definitions.
      - Not yet covered. The DDR bench ``benches/ddr.sp`` with oddr_1, under
        rows ddr_margin and ddr_glitch, and the fault ``late_complement``
-       (rows ``plan:cell:oddr_1``, ``plan:spec:ddr_margin`` and
-       ``plan:spec:ddr_glitch``).
+       (rows ``plan:cell:oddr_1``, ``plan:spec:ddr_margin``,
+       ``plan:spec:ddr_glitch`` and ``plan:fault:late_complement``).
    * - W2-2
      - tapcell's checkerboard at a distance of 7 leaves 28 free sites
        between taps, so a 30-site oddr_1 has no legal place in any row.
@@ -216,7 +216,7 @@ in ``signoff/pending``.
        sites apart between them, the same in every row. The block's test
        fails when the widest row cell is wider than the narrowest free run.
      - Not yet covered. The tap pattern and its test come with oddr_1 (row
-       ``plan:cell:oddr_1``).
+       ``plan:block:tap_pattern``).
    * - W2-3
      - A buf_2 balanced at one load drifts with load. With an inv_1-like
        output stage its rise and fall are 130 and 154 ps at 9.4 fF but about
