@@ -14,7 +14,7 @@ SPICE := $(CELLS:%=build/spice/fidmux__%.spice)
 GDS := $(CELLS:%=build/gds/fidmux__%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/fidmux__%.spice)
 
-.PHONY: all views extract characterise block update test unit signoff-core signoff-all glitch-figures energy-study clean
+.PHONY: all views extract characterise block study update test unit signoff-core signoff-all glitch-figures energy-study clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -60,6 +60,10 @@ $(BLOCK).gds: $(BLOCK).def block/stream.py $(BLOCK_LEF) $(GDS)
 	$(PYTHON_EXE) block/stream.py $(BLOCK).def $@ $(BLOCK_LEF) $(GDS)
 
 characterise: char
+
+# clock-polarity configurations in Icarus against the slides' table
+study:
+	tclsh studies/polarity/polarity.tcl tests/fixtures/ddr_configurations.csv
 
 # copy rebuilt views over the committed ones
 update: all
@@ -107,6 +111,7 @@ test:
 	@$(call STAGE,extract)
 	@$(call STAGE,characterise)
 	@$(call STAGE,block)
+	@$(call STAGE,study)
 	@$(call STAGE,unit)
 	@$(call STAGE,signoff-core)
 	@$(call STAGE,signoff-all)
