@@ -64,6 +64,12 @@ proc polarity::parse {text} {
     }
 
     # every string of samples has one character a half period
+    set lanes [list [list none 0]]
+    foreach late {first second} {
+        for {set step 1} {$step <= $steps} {incr step} {
+            lappend lanes [list $late $step]
+        }
+    }
     foreach name $names {
         foreach key {select q1 q2} {
             if {![dict exists $run $key $name]} {
@@ -71,12 +77,6 @@ proc polarity::parse {text} {
             }
             if {[string length [dict get $run $key $name]] != $halves} {
                 error "polarity: $key of $name has [string length [dict get $run $key $name]] samples, not $halves"
-            }
-        }
-        set lanes [list [list none 0]]
-        foreach late {first second} {
-            for {set step 1} {$step <= $steps} {incr step} {
-                lappend lanes [list $late $step]
             }
         }
         foreach lane $lanes {
@@ -145,7 +145,7 @@ proc polarity::half {what q select chosen clock} {
     if {[llength $moved] != 1} {
         error "polarity: $what moves in [expr {$moved eq {} ? {no} : {both}}] clock phases"
     }
-    if {[llength $selected] != 1 || $selected ni {0 1}} {
+    if {[llength $selected] != 1} {
         error "polarity: $what is selected in [expr {$selected eq {} ? {no} : {more than one}}] clock phase"
     }
     return [expr {$moved eq $selected ? 1 : 2}]
@@ -195,10 +195,10 @@ proc polarity::study {text} {
             continue
         }
         foreach late {first second} digit [split $halves {}] {
+            # only a correct configuration gets here, so the plain lane holds
             set outcomes [dict create 0 1]
             for {set index 1} {$index <= $steps} {incr index} {
-                set held [expr {[order [dict get $run lane $name $late $index] $first $second] eq "first"}]
-                dict set outcomes $index $held
+                dict set outcomes $index [expr {[order [dict get $run lane $name $late $index] $first $second] eq "first"}]
             }
             lassign [margin $outcomes $steps] held broken
             lappend margins [list $name $late $digit $held [expr {$held * $step}] [expr {$broken * $step}]]
