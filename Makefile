@@ -14,7 +14,7 @@ SPICE := $(CELLS:%=build/spice/fidmux__%.spice)
 GDS := $(CELLS:%=build/gds/fidmux__%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/fidmux__%.spice)
 
-.PHONY: all views extract characterise block study update test unit signoff-core signoff-all glitch-figures energy-study clean
+.PHONY: all views extract characterise block study sta update test unit signoff-core signoff-all glitch-figures energy-study clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -65,6 +65,10 @@ characterise: char
 study:
 	tclsh studies/polarity/polarity.tcl tests/fixtures/ddr_configurations.csv
 
+# gating constraints of the DDR mux in OpenSTA, with the data-check stand-in
+sta:
+	sta -no_init -no_splash -exit sta/run.tcl
+
 # copy rebuilt views over the committed ones
 update: all
 	cp build/lef/fidmux__*.lef lef/
@@ -112,6 +116,7 @@ test:
 	@$(call STAGE,characterise)
 	@$(call STAGE,block)
 	@$(call STAGE,study)
+	@$(call STAGE,sta)
 	@$(call STAGE,unit)
 	@$(call STAGE,signoff-core)
 	@$(call STAGE,signoff-all)
