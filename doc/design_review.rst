@@ -43,8 +43,14 @@ Findings of the plan review
        from its -high or -low declaration and launching edge. It is accepted
        only when the clean slacks equal a hand figure from Liberty within
        1 ps.
-     - ``sta/run.tcl`` and the fault ``swap_gating``: not built yet, rows
-       ``plan:study:gating`` and ``plan:fault:swap_gating``.
+     - ``make sta`` (``sta/run.tcl``) on commit 7ea65d6: the clean np-
+       stage meets every check at tt and ss and equals the hand figures
+       (setup 1688.44 and 1724.74 ps, hold 295.46 and 197.05 ps at tt), and
+       OpenSTA made no gating check, which stays as row
+       ``plan:sta:gating_check``. The fault ``swap_gating``
+       (``tests/faults/swap_gating.patch``) is caught with setup at -311.56
+       and -275.26 ps at tt. ``tests/gating.test`` covers the writer, the
+       hand figures and the judgement.
    * - DR-3
      - The CI budget reached 57 of 60 minutes on 2 cores without the block's
        run or the installs, and characterisation at a 1 ps step needed about

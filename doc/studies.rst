@@ -107,3 +107,111 @@ switched.
 The study uses the typical delays only, at the centre entries of the Liberty
 tables, so it does not see load or corner. The margin of the extracted oddr_1
 at every corner is the specification row ddr.margin_ps.
+
+Clock-gating constraints
+------------------------
+
+"How to synthesize DDR multiplexers" (slides "Multiplexer input timing" and
+"Solution (Part 2)") asks that each mux input hold still for as long as it is
+selected, and expresses that with ``set_clock_gating_check -high`` and
+``-low`` on the leaf pins of the mux. ``sta/ddr_gating.sdc`` is that
+constraint set for one DDR output mux, the instance ``out_mux`` of
+fidmux__mux2i_1. It holds the clock (4 ns, 0.1 ns transition), ``-high`` on
+A1, which is shown while the clock is high, and ``-low`` on A0, each with
+``-setup 0`` and ``-hold 0``. ``make sta`` runs ``sta/run.tcl`` in OpenSTA on
+the block's np- output stage (``tests/cases/sta/np_stage.v``) at tt and ss.
+
+=========  ======================================================
+instance   in the stage
+=========  ======================================================
+retime_a   fidmux__dfn_1 on ``clk``, the first bit, into A1
+retime_b   fidmux__dfp_1 on ``clk``, the second bit, into A0
+out_mux    fidmux__mux2i_1 with S on ``clk``
+=========  ======================================================
+
+OpenSTA 3.1 accepts the gating commands but makes no check from them,
+because it infers a clock-gating check only where the cell's function is an
+AND or an OR of the clock. The run counts those checks at each corner and
+finds none, for the correct and the swapped set alike. The missing check
+stands as row ``plan:sta:gating_check`` of ``signoff/pending``.
+
+The run therefore writes a data check from each declaration, and prints the
+commands so that they can be copied into a block's constraints.
+
+===========  ================================  ================================
+declaration  setup check                       hold check
+===========  ================================  ================================
+``-high``    ``set_data_check -rise_from S``   ``set_data_check -fall_from S``
+``-low``     ``set_data_check -fall_from S``   ``set_data_check -rise_from S``
+===========  ================================  ================================
+
+OpenSTA takes a data check as zero-cycle. Where a pin's data is launched on
+the edge opposite its selecting edge, the pin also gets
+``set_multicycle_path -setup 1`` and ``-hold -1``, which move the setup check
+to the next selecting edge and the hold check to the deselecting edge that
+launches the next bit. Where the data is launched on the selecting edge
+itself, the zero-cycle default stays, because that data changes just as its
+input is selected. The launching edge of each pin, counted on S, comes from a
+zero-cycle probe check that the run removes again. OpenSTA warns (Warning
+1551) that the mux pin is not a valid endpoint for the multicycle commands,
+but applies them, as the slacks below show.
+
+The stand-in is accepted only where every slack equals its hand figure from
+the Liberty within 1 ps. The setup figure is half the period less the slower
+clock-to-Q of the launching flop, and the hold figure is the faster one. Each
+clock-to-Q is interpolated in the flop's cell_rise or cell_fall table at the
+clock transition and at the capacitance of the mux pin. Where the select
+comes through a cell, that cell's delay to the select edge is added to the
+setup figure, and its delay to the deselect edge is taken from the hold
+figure. A row shows ``opposite`` where the data is launched on the edge
+opposite its selecting edge.
+
+The table comes from ``make sta`` on commit 7ea65d6.
+
+======  ==========  =====  ========  ===========  ===========
+corner  pin         check  launch    slack        hand figure
+======  ==========  =====  ========  ===========  ===========
+tt      out_mux/A1  setup  opposite  1688.44 ps   1688.44 ps
+tt      out_mux/A1  hold   opposite  295.46 ps    295.46 ps
+tt      out_mux/A0  setup  opposite  1724.74 ps   1724.74 ps
+tt      out_mux/A0  hold   opposite  197.05 ps    197.05 ps
+ss      out_mux/A1  setup  opposite  1505.57 ps   1505.57 ps
+ss      out_mux/A1  hold   opposite  471.33 ps    471.33 ps
+ss      out_mux/A0  setup  opposite  1547.02 ps   1547.02 ps
+ss      out_mux/A0  hold   opposite  301.40 ps    301.40 ps
+======  ==========  =====  ========  ===========  ===========
+
+Every check is met and equals its hand figure to the printed 0.01 ps. The
+fault ``swap_gating`` (``tests/faults/swap_gating.patch``) swaps ``-high`` and
+``-low``, so that each input is declared stable in the half period in which
+the other is shown. Each input is then launched on its declared selecting
+edge, the stand-in stays zero-cycle, and every setup check fails by the
+launching flop's clock-to-Q. The swapped figures below come from ``make sta``
+on a copy of commit 7ea65d6 with the patch applied, which exits with an error
+and prints each violation.
+
+======  ==========  =====  ========  ===========  ===========
+corner  pin         check  launch    slack        hand figure
+======  ==========  =====  ========  ===========  ===========
+tt      out_mux/A1  setup  same      -311.56 ps   -311.56 ps
+tt      out_mux/A1  hold   same      6295.46 ps   none
+tt      out_mux/A0  setup  same      -275.26 ps   -275.26 ps
+tt      out_mux/A0  hold   same      6197.05 ps   none
+ss      out_mux/A1  setup  same      -494.43 ps   -494.43 ps
+ss      out_mux/A1  hold   same      6471.33 ps   none
+ss      out_mux/A0  setup  same      -452.98 ps   -452.98 ps
+ss      out_mux/A0  hold   same      6301.40 ps   none
+======  ==========  =====  ========  ===========  ===========
+
+OpenSTA pairs the hold check of an input launched on its selecting edge one
+and a half periods after the launch, so those rows carry no hand figure and
+only the setup rows decide the fault.
+
+``tests/gating.test`` also runs the stage as the polarity study builds np-,
+with the first on A0 and S taken through fidmux__inv_1, where every slack
+equals its hand figure with the inverter's delay included. OpenSTA takes the
+inverter's input slew from the clock port, not from the clock transition, so
+that stage's constraints set ``set_input_transition`` on ``clk``. Without it
+the slew is 0, below the first entry of the inverter's table, and the run
+stops without a hand figure. A select two cells from the clock also stops the
+run, because the hand figure follows at most one cell.

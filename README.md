@@ -29,7 +29,8 @@ The wave 1 block, a DDR output serializer of these cells placed and routed by
 OpenROAD, is described in `doc/block.rst`. The benches that `signoff` runs on
 the extracted cells (`benches/`), the select-energy study (`studies/energy/`)
 and their figures are in `doc/benches.rst`. The clock-polarity study
-(`studies/polarity/`) is in `doc/studies.rst`.
+(`studies/polarity/`) and the gating constraints of the DDR mux (`sta/`) are
+in `doc/studies.rst`.
 
 ## Use
 
@@ -37,10 +38,11 @@ On a fresh machine, from the repository root:
 
     make          # schematics, layouts, GDS, LEF, extraction, Liberty, Verilog into build/
     make block    # the serializer block, placed and routed, into build/block/
-    make test     # unit tests, the polarity study and the whole sign-off; fails when any fails
+    make test     # unit tests, both studies and the whole sign-off; fails when any fails
     make glitch-figures   # doc/ tables and plot of the glitch bench, from the last sign-off
     make energy-study     # the select-energy study on the schematics, its doc/ table and plot
     make study    # the clock-polarity study in Icarus against the slides' table
+    make sta      # the DDR mux's gating constraints in OpenSTA, with their data-check stand-in
 
 Every target runs on all cores unless `-j` is given (`make -j1` builds
 serially). `make update` copies the rebuilt LEF, Liberty and Verilog over the
@@ -61,6 +63,8 @@ PDK in `$PDK_ROOT`:
 | OpenROAD | the block's floorplan, placement and routing (`block/flow.tcl`) |
 | KLayout (klayout module of `$PYTHON_EXE`) | the block's GDS from the cells' GDS |
 | Icarus Verilog | the block's bit-order test, the clock-polarity study |
+| OpenSTA (`sta`) | the gating study (`sta/run.tcl`) |
+| patch | applies the deliberate test bug `tests/faults/swap_gating.patch` to a copy in `tests/gating.test` |
 | tclsh 8.6 with tcllib | characteriser, writers, unit tests |
 | Netgen, KLayout, OpenSTA, Yosys, Icarus Verilog | called by `signoff` |
 | `signoff` | the project's sign-off |
