@@ -108,11 +108,7 @@ proc gating::group {text header what} {
     if {![regexp -indices -- "$header\\s*\\$brace" $text match]} {
         error "gating: no $what"
     }
-    set start [lindex $match 1]
-    if {[string index $text $start] ne "\{"} {
-        error "gating: $what opens no group"
-    }
-    return [Body $text $start $what]
+    return [Body $text [lindex $match 1] $what]
 }
 
 proc gating::Body {text start what} {
@@ -149,9 +145,9 @@ proc gating::attribute {text name what} {
     set flat ""
     set at 0
     while {[regexp -indices -start $at {\{} $text brace]} {
-        set open [lindex $brace 0]
-        append flat [string range $text $at [expr {$open - 1}]]
-        set at [expr {$open + [string length [Body $text $open $what]] + 2}]
+        set start [lindex $brace 0]
+        append flat [string range $text $at [expr {$start - 1}]]
+        set at [expr {$start + [string length [Body $text $start $what]] + 2}]
     }
     append flat [string range $text $at end]
     if {![regexp "(?n)^\\s*$name\\s*:\\s*\"?(\[^\";\]*)\"?\\s*;" $flat - value]} {

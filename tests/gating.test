@@ -303,4 +303,13 @@ test gating-run-13 {a missing constraint file fails} -body {
     expr {$status != 0}
 } -result 1
 
+test gating-run-14 {setup and hold values of 100 and 50 ps take exactly that much from the clean slacks} -body {
+    lassign [study [file join $cases margins.sdc]] status output
+    set moved {}
+    foreach row [rows $output] base [rows [lindex $clean 1]] {
+        lappend moved [format %.2f [expr {[lindex $base 4] - [lindex $row 4]}]]
+    }
+    list $status [lsort -unique $moved]
+} -result {0 {100.00 50.00}}
+
 cleanupTests
