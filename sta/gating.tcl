@@ -1,11 +1,11 @@
 namespace eval gating {
     variable tolerance_ps 1.0
     variable mux fidmux__mux2i_1
-    variable brace [format %c 123]
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
 source [file join $gating::root tech area.tcl]
+source [file join $gating::root char verilog.tcl]
 
 # one set_clock_gating_check, its pins by name, to a declaration per pin
 proc gating::declare {words} {
@@ -57,6 +57,14 @@ proc gating::declare {words} {
     return $declared
 }
 
+# the edges of S that select and deselect an input declared -high or -low
+proc gating::edges {level} {
+    if {$level eq "high"} {
+        return {rise fall}
+    }
+    return {fall rise}
+}
+
 # the data checks and cycle relations that stand in for the declarations.
 # each declaration carries the cell of its pin, and launch gives the edge of S
 # at which each pin's data is launched
@@ -66,7 +74,6 @@ proc gating::commands {declared launch} {
     set commands {}
     foreach declaration $declared {
         set pin [dict get $declaration pin]
-        set level [dict get $declaration level]
         if {$pin in $seen} {
             error "gating: $pin is named twice"
         }
@@ -81,12 +88,7 @@ proc gating::commands {declared launch} {
             error "gating: no launching edge for $pin"
         }
 
-        # selected while S is at the declared level
-        if {$level eq "high"} {
-            lassign {rise fall} select deselect
-        } else {
-            lassign {fall rise} select deselect
-        }
+        lassign [edges [dict get $declaration level]] select deselect
         lappend commands [list set_data_check -${select}_from $instance/S -to $pin \
             -setup [dict get $declaration setup]]
         lappend commands [list set_data_check -${deselect}_from $instance/S -to $pin \
@@ -102,92 +104,26 @@ proc gating::commands {declared launch} {
     return $commands
 }
 
-# body of the first group whose header matches
-proc gating::group {text header what} {
-    variable brace
-    if {![regexp -indices -- "$header\\s*\\$brace" $text match]} {
-        error "gating: no $what"
-    }
-    return [Body $text [lindex $match 1] $what]
-}
+# liberty groups, read by the verilog writer's parser
 
-proc gating::Body {text start what} {
-    set depth 1
-    set at [expr {$start + 1}]
-    while {[regexp -indices -start $at {[{}]} $text brace]} {
-        set at [lindex $brace 0]
-        if {[string index $text $at] eq "\{"} {
-            incr depth
-        } elseif {[incr depth -1] == 0} {
-            return [string range $text [expr {$start + 1}] [expr {$at - 1}]]
+proc gating::Child {group kind name what} {
+    foreach child [verilog::Children $group $kind] {
+        if {[lindex $child 1 0] eq $name} {
+            return $child
         }
-        incr at
     }
-    error "gating: $what is not closed"
+    error "gating: no $what"
 }
 
-# each group of a kind directly inside a body
-proc gating::groups {text kind} {
-    variable brace
-    set found {}
-    set at 0
-    while {[regexp -indices -start $at "\\m$kind\\s*\\(\[^)\]*\\)\\s*\\$brace" $text match]} {
-        set start [lindex $match 1]
-        set body [Body $text $start $kind]
-        lappend found $body
-        set at [expr {$start + [string length $body] + 2}]
-    }
-    return $found
-}
-
-# simple attributes of a body, nested groups left out
-proc gating::attribute {text name what} {
-    set flat ""
-    set at 0
-    while {[regexp -indices -start $at {\{} $text brace]} {
-        set start [lindex $brace 0]
-        append flat [string range $text $at [expr {$start - 1}]]
-        set at [expr {$start + [string length [Body $text $start $what]] + 2}]
-    }
-    append flat [string range $text $at end]
-    if {![regexp "(?n)^\\s*$name\\s*:\\s*\"?(\[^\";\]*)\"?\\s*;" $flat - value]} {
-        error "gating: no $name in $what"
-    }
-    return [string trim $value]
-}
-
-proc gating::cell {liberty name} {
-    group $liberty "\\mcell\\s*\\(\\s*\"?[Quote $name]\"?\\s*\\)" "cell $name"
-}
-
-proc gating::pin {cell_text cell name} {
-    group $cell_text "\\mpin\\s*\\(\\s*\"?[Quote $name]\"?\\s*\\)" "pin $name of $cell"
-}
-
-proc gating::Quote {name} {
-    regsub -all {[][\\.*+?(){}^$|]} $name {\\&}
-}
-
-proc gating::Numbers {text what} {
-    set numbers {}
-    foreach item [split [string map {\\ "" \" "" \n "" \r ""} $text] ,] {
-        set item [string trim $item]
-        if {![string is double -strict $item]} {
-            error "gating: $what holds \"$item\", not a number"
-        }
-        lappend numbers $item
-    }
-    return $numbers
+proc gating::Pin {library cell name} {
+    Child [Child $library cell $cell "cell $cell"] pin $name "pin $name of $cell"
 }
 
 # the timing group of an arc, from its related pin to an output
-proc gating::arc {liberty cell output related types} {
-    set pin_text [pin [gating::cell $liberty $cell] $cell $output]
-    foreach timing [groups $pin_text timing] {
-        if {[catch {attribute $timing related_pin "timing of $cell $output"} found] || $found ne $related} {
-            continue
-        }
-        if {[attribute $timing timing_type "timing of $cell $output"] in $types} {
+proc gating::arc {library cell output related types} {
+    foreach timing [verilog::Children [Pin $library $cell $output] timing] {
+        if {[verilog::Attribute $timing related_pin] eq $related
+                && [verilog::Attribute $timing timing_type combinational] in $types} {
             return $timing
         }
     }
@@ -196,12 +132,16 @@ proc gating::arc {liberty cell output related types} {
 
 # index_1 (input slew), index_2 (load) and rows of values of a table of an arc
 proc gating::table {timing kind what} {
-    set body [group $timing "\\m$kind\\s*\\(\[^)\]*\\)" "$kind of $what"]
+    set found [verilog::Children $timing $kind]
+    if {[llength $found] != 1} {
+        error "gating: no $kind of $what"
+    }
     foreach key {index_1 index_2 values} {
-        if {![regexp "\\m$key\\s*\\((\[^)\]*)\\)" $body - list]} {
+        set text [verilog::Attribute [lindex $found 0] $key]
+        if {$text eq ""} {
             error "gating: no $key in $kind of $what"
         }
-        set $key [Numbers $list "$kind of $what"]
+        set $key [verilog::Numbers $text "gating: $kind of $what"]
     }
     if {[llength $values] != [llength $index_1] * [llength $index_2]} {
         error "gating: $kind of $what has [llength $values] values for a [llength $index_1] by [llength $index_2] table"
@@ -209,9 +149,8 @@ proc gating::table {timing kind what} {
     return [list $index_1 $index_2 $values]
 }
 
-proc gating::capacitance {liberty cell name kind} {
-    set value [attribute [pin [gating::cell $liberty $cell] $cell $name] ${kind}_capacitance \
-        "pin $name of $cell"]
+proc gating::capacitance {library cell name kind} {
+    set value [verilog::Attribute [Pin $library $cell $name] ${kind}_capacitance]
     if {![string is double -strict $value]} {
         error "gating: ${kind}_capacitance of $cell $name is \"$value\""
     }
@@ -244,17 +183,17 @@ proc gating::Bracket {axis value} {
 }
 
 # clock-to-output of a flip-flop at a clock slew and rise and fall loads (ns, pF)
-proc gating::clock_to_q {liberty cell output clock slew rise_load fall_load} {
-    set timing [arc $liberty $cell $output $clock {rising_edge falling_edge}]
+proc gating::clock_to_q {library cell output clock slew rise_load fall_load} {
+    set timing [arc $library $cell $output $clock {rising_edge falling_edge}]
     set what "$cell $clock to $output"
     list [interpolate [table $timing cell_rise $what] $slew $rise_load] \
         [interpolate [table $timing cell_fall $what] $slew $fall_load]
 }
 
 # delay of a one-input cell to an output edge, and the input edge that makes it
-proc gating::cell_delay {liberty cell input output edge slews load} {
-    set timing [arc $liberty $cell $output $input combinational]
-    switch -- [attribute $timing timing_sense "$cell $input to $output"] {
+proc gating::cell_delay {library cell input output edge slews load} {
+    set timing [arc $library $cell $output $input combinational]
+    switch -- [verilog::Attribute $timing timing_sense] {
         positive_unate {
             set from $edge
         }

@@ -129,7 +129,8 @@ proc main {} {
     set rows {}
     set faults {}
     dict for {corner name} $corners {
-        set liberty [area::slurp [file join $root lib fidmux__$name.lib] Liberty gating]
+        set path [file join $root lib fidmux__$name.lib]
+        set library [verilog::parse [area::slurp $path Liberty gating] $path]
         set slacks [dict create]
         set gated 0
         foreach end [find_timing_paths -corner $corner -path_delay min_max \
@@ -152,10 +153,9 @@ proc main {} {
         foreach declaration $declared {
             set pin [dict get $declaration pin]
             set found [dict get $launched $pin]
-            set relation [expr {[dict get $found edge] eq ([dict get $declaration level] eq "high" ? "rise" : "fall") ? "same" : "opposite"}]
-            set hand [hand $liberty $found $pin]
-            set select [expr {[dict get $declaration level] eq "high" ? "rise" : "fall"}]
-            set deselect [expr {$select eq "rise" ? "fall" : "rise"}]
+            lassign [gating::edges [dict get $declaration level]] select deselect
+            set relation [expr {[dict get $found edge] eq $select ? "same" : "opposite"}]
+            set hand [hand $library $found $pin]
             foreach check {setup hold} edge [list $select $deselect] {
                 if {![dict exists $slacks $pin $check]} {
                     lappend faults "no $check check on $pin at $corner"
@@ -191,20 +191,20 @@ proc main {} {
 }
 
 # input capacitance on a pin's net, rise and fall, from the liberty
-proc loads {liberty pin} {
+proc loads {library pin} {
     set loads {0.0 0.0}
     foreach load [get_pins -of_objects [get_nets -of_objects [get_pins $pin]] -filter "direction == input"] {
         set cell [get_property [get_cells -of_objects $load] ref_name]
         set name [get_property $load lib_pin_name]
-        set loads [list [expr {[lindex $loads 0] + [gating::capacitance $liberty $cell $name rise]}] \
-            [expr {[lindex $loads 1] + [gating::capacitance $liberty $cell $name fall]}]]
+        set loads [list [expr {[lindex $loads 0] + [gating::capacitance $library $cell $name rise]}] \
+            [expr {[lindex $loads 1] + [gating::capacitance $library $cell $name fall]}]]
     }
     return $loads
 }
 
 # the launching flop's clock-to-output into the pin's net and the delay of the
 # select path to each edge of S, from the liberty
-proc hand {liberty found pin} {
+proc hand {library found pin} {
     if {![dict get $found direct]} {
         error "no hand figure for $pin, which is not driven straight from a flip-flop"
     }
@@ -223,9 +223,9 @@ proc hand {liberty found pin} {
     }
 
     set cell [dict get $found cell]
-    set delays [gating::clock_to_q $liberty $cell [lindex [split [dict get $found driver] /] end] \
+    set delays [gating::clock_to_q $library $cell [lindex [split [dict get $found driver] /] end] \
         [lindex [split [dict get $found clock_path] /] end] [dict get $slews [dict get $found clock_edge]] \
-        {*}[loads $liberty $pin]]
+        {*}[loads $library $pin]]
 
     # the select straight from the clock, or through one cell
     set path [dict get $found select_path]
@@ -244,9 +244,9 @@ proc hand {liberty found pin} {
         foreach edge {rise fall} {
             dict set input_slews $edge [get_property [get_pins $input] slew_max_$edge]
         }
-        lassign [loads $liberty [lindex $path end]] rise_load fall_load
+        lassign [loads $library [lindex $path end]] rise_load fall_load
         foreach edge {rise fall} load [list $rise_load $fall_load] {
-            dict set select $edge [expr {1000.0 * [gating::cell_delay $liberty $cell \
+            dict set select $edge [expr {1000.0 * [gating::cell_delay $library $cell \
                 [lindex [split $input /] end] [lindex [split $output /] end] $edge $input_slews $load]}]
         }
     } elseif {[llength $path] != 2} {

@@ -9,7 +9,9 @@ set scratch [file join $root build tests gating]
 file delete -force $scratch
 file mkdir $scratch
 
-set liberty [area::slurp [file join $root lib fidmux__tt_025C_1v80.lib] Liberty gating]
+set path [file join $root lib fidmux__tt_025C_1v80.lib]
+set liberty [area::slurp $path Liberty gating]
+set library [verilog::parse $liberty $path]
 
 # exit status and output of the study on a stage and constraint set
 proc study {sdc {netlist np_stage.v} {top np_stage}} {
@@ -139,36 +141,36 @@ test gating-liberty-1 {dfn_1's clock-to-output at tt equals the hand interpolati
         + $slew * (0.29039 + $rise_load * (0.30926 - 0.29039))}]
     set fall [expr {(1 - $slew) * (0.28043 + $fall_load * (0.29244 - 0.28043))
         + $slew * (0.31260 + $fall_load * (0.32461 - 0.31260))}]
-    lassign [gating::clock_to_q $liberty fidmux__dfn_1 Q CLK_N 0.1 0.0030218800 0.0030146200] found_rise found_fall
+    lassign [gating::clock_to_q $library fidmux__dfn_1 Q CLK_N 0.1 0.0030218800 0.0030146200] found_rise found_fall
     list [expr {abs($found_rise - $rise) < 1e-9}] [expr {abs($found_fall - $fall) < 1e-9}] \
         [format %.4f $rise] [format %.4f $fall]
 } -result {1 1 0.2955 0.3116}
 
 test gating-liberty-2 {a pin's rise and fall capacitance} -body {
-    list [gating::capacitance $liberty fidmux__mux2i_1 A1 rise] [gating::capacitance $liberty fidmux__mux2i_1 A1 fall]
+    list [gating::capacitance $library fidmux__mux2i_1 A1 rise] [gating::capacitance $library fidmux__mux2i_1 A1 fall]
 } -result {0.0030218800 0.0030146200}
 
 test gating-liberty-3 {an inverter's rising output takes the slew of its falling input, in both orders} -body {
-    list [gating::cell_delay $liberty fidmux__inv_1 A Y rise {rise 0.0531 fall 0.1224} 0.0035] \
-        [gating::cell_delay $liberty fidmux__inv_1 A Y rise {rise 0.1224 fall 0.0531} 0.0035]
+    list [gating::cell_delay $library fidmux__inv_1 A Y rise {rise 0.0531 fall 0.1224} 0.0035] \
+        [gating::cell_delay $library fidmux__inv_1 A Y rise {rise 0.1224 fall 0.0531} 0.0035]
 } -result {0.099563 0.067546}
 
 test gating-liberty-4 {a cell the library lacks fails} -body {
-    gating::clock_to_q $liberty fidmux__dfx_1 Q CLK 0.1 0.003 0.003
+    gating::clock_to_q $library fidmux__dfx_1 Q CLK 0.1 0.003 0.003
 } -returnCodes error -result {gating: no cell fidmux__dfx_1}
 
 test gating-liberty-5 {a flip-flop without an arc from the named clock fails} -body {
-    gating::clock_to_q $liberty fidmux__dfn_1 Q CLK 0.1 0.003 0.003
+    gating::clock_to_q $library fidmux__dfn_1 Q CLK 0.1 0.003 0.003
 } -returnCodes error -result {gating: no arc of fidmux__dfn_1 from CLK to Q}
 
 test gating-liberty-6 {a garbled table value fails} -body {
     set garbled [string map {0.2379000000 0.23x9} $liberty]
-    gating::clock_to_q $garbled fidmux__dfn_1 Q CLK_N 0.1 0.003 0.003
-} -returnCodes error -match glob -result {*holds "0.23x9", not a number}
+    gating::clock_to_q [verilog::parse $garbled garbled] fidmux__dfn_1 Q CLK_N 0.1 0.003 0.003
+} -returnCodes error -match glob -result {*holds "0.23x9", which is no number}
 
 test gating-liberty-7 {a table cut short fails} -body {
     set short [string map {{"0.2379000000, 0.2457700000, } {"0.2457700000, }} $liberty]
-    gating::clock_to_q $short fidmux__dfn_1 Q CLK_N 0.1 0.003 0.003
+    gating::clock_to_q [verilog::parse $short short] fidmux__dfn_1 Q CLK_N 0.1 0.003 0.003
 } -returnCodes error -match glob -result {*has 48 values for a 7 by 7 table}
 
 # hand figures, with rise and fall unequal in both orders
