@@ -12,6 +12,9 @@ namespace eval template {
     variable gate_length 0.15
     variable endcap 0.13
     variable cut 0.17
+    variable npc_space 0.27
+    variable npc_enclosure 0.1
+    variable implant_space 0.38
     variable width 0
     variable cell ""
     variable hints {}
@@ -22,6 +25,9 @@ proc template::units {um} {
 }
 
 proc template::rect {layer x1 y1 x2 y2} {
+    if {$layer eq "polycont"} {
+        npc_clear $x1 $x2
+    }
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
@@ -29,6 +35,27 @@ proc template::rect {layer x1 y1 x2 y2} {
 proc template::erase_rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     erase $layer
+}
+
+# npc grows round every poly contact, and the kit's high-speed cells carry
+# theirs to both side edges, so a whole npc spacing is kept from each edge
+proc template::npc_clear {x1 x2} {
+    variable width
+    variable cell
+    variable npc_space
+    variable npc_enclosure
+    foreach x [list $x1 $x2] {
+        if {![string is double -strict $x]} {
+            error "template: poly contact edge \"$x\" is not a number"
+        }
+    }
+    if {$width <= 0} {
+        error "template: poly contact drawn before begin"
+    }
+    set margin [units [expr {$npc_space + $npc_enclosure}]]
+    if {[units [expr {min($x1, $x2)}]] < $margin || [units [expr {max($x1, $x2)}]] > [units $width] - $margin} {
+        error "template: $cell: npc round the poly contact from $x1 to $x2 comes nearer than $npc_space to a side edge"
+    }
 }
 
 # x of vertical track k, y of met1 track k
@@ -48,6 +75,7 @@ proc template::begin {name sites} {
     variable site
     variable width
     variable cell
+    variable hints
     set width [expr {$sites * $site}]
     set cell fidmux__$name
     set hints {}
@@ -99,52 +127,46 @@ proc template::apply_hint {layer rects} {
     property MASKHINTS_$layer $values
 }
 
-# taps: list of {x1 y1 x2 y2 type} areas where the other implant is needed
-proc template::wells {{ptaps {}} {ntaps {}}} {
+proc template::well_layers {} {
     variable width
     variable height
     variable well_bottom
     variable well_overhang
-    variable implant_overhang
-    set top [expr {$height + $implant_overhang}]
-    set bottom [expr {-$implant_overhang}]
     rect nwell -$well_overhang $well_bottom [expr {$width + $well_overhang}] [expr {$height + $well_overhang}]
     rect pwell 0 0 $width [expr {$well_bottom - 0.36}]
-    set nsdm [list [list 0 $bottom $width $well_bottom]]
-    set psdm [list [list 0 $well_bottom $width $top]]
-    foreach r $ntaps {
-        lappend nsdm $r
-    }
-    foreach r $ptaps {
-        lappend psdm $r
-    }
-    hint NSDM [implant_split $nsdm $ptaps]
-    hint PSDM [implant_split $psdm $ntaps]
-    hint HVTP [implant_split [list [list 0 $well_bottom $width $top]] $ntaps]
     hint STDCELL [list [list 0 0 $width $height]]
 }
 
-# cut holes out of rectangles, keeping rectangles
-proc template::implant_split {rects holes} {
-    foreach hole $holes {
-        lassign $hole hx1 hy1 hx2 hy2
-        set out {}
-        foreach r $rects {
-            lassign $r x1 y1 x2 y2
-            if {$hx1 >= $x2 || $hx2 <= $x1 || $hy1 >= $y2 || $hy2 <= $y1} {
-                lappend out $r
-                continue
-            }
-            if {$hx1 > $x1} {lappend out [list $x1 $y1 $hx1 $y2]}
-            if {$hx2 < $x2} {lappend out [list $hx2 $y1 $x2 $y2]}
-            set cx1 [expr {max($x1, $hx1)}]
-            set cx2 [expr {min($x2, $hx2)}]
-            if {$hy1 > $y1} {lappend out [list $cx1 $y1 $cx2 $hy1]}
-            if {$hy2 < $y2} {lappend out [list $cx1 $hy2 $cx2 $y2]}
-        }
-        set rects $out
-    }
-    return $rects
+proc template::wells {} {
+    variable width
+    variable height
+    variable well_bottom
+    variable implant_overhang
+    set top [expr {$height + $implant_overhang}]
+    well_layers
+    hint NSDM [list [list 0 -$implant_overhang $width $well_bottom]]
+    hint PSDM [list [list 0 $well_bottom $width $top]]
+    hint HVTP [list [list 0 $well_bottom $width $top]]
+}
+
+# The tap's implant islands stop 0.38 short of the well edge and of the outer
+# implant edges, as in the kit's tap cells, so that a neighbour's implant never
+# joins them through a neck under 0.38. The kit's fill and decap cells start
+# their psdm 5 nm below the well edge, hence the psdm island's 0.385.
+proc template::tap_wells {} {
+    variable width
+    variable height
+    variable well_bottom
+    variable implant_overhang
+    variable implant_space
+    set bottom [expr {-$implant_overhang}]
+    set top [expr {$height + $implant_overhang}]
+    set p_top [expr {$well_bottom - 0.005 - $implant_space}]
+    well_layers
+    hint NSDM [list [list 0 $bottom $width [expr {$bottom + $implant_space}]] \
+        [list 0 [expr {$well_bottom + $implant_space}] $width [expr {$top - $implant_space}]]]
+    hint PSDM [list [list 0 [expr {$bottom + $implant_space}] $width $p_top] \
+        [list 0 [expr {$top - $implant_space}] $width $top]]
 }
 
 # devices

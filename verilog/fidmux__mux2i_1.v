@@ -22,9 +22,9 @@ module fidmux__mux2i_1 (A0, A1, S, Y
 
     // cell_rise and cell_fall of fidmux__tt_025C_1v80 at the centre entry of each table (index_1 0.1224, index_2 0.0094)
     specify
-        (A0 => Y) = (0.2836, 0.1261);
+        (A0 => Y) = (0.2822, 0.1310);
         (A1 => Y) = (0.2873, 0.1312);
-        (S => Y) = (0.2823, 0.2472);
+        (S => Y) = (0.2824, 0.2501);
     endspecify
 endmodule
 `endcelldefine

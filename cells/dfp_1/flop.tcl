@@ -198,7 +198,7 @@ proc flop {name pin} {
         strap $nclk [list 0.53 $tc]
         pin CLK_N 11 [expr {[met1_track 2] - 0.085}] [expr {[met1_track 3] + 0.085}] input
     } else {
-        poly_contact [expr {$g11 + 0.03}] $tc y x
+        poly_contact [expr {$g11 + 0.02}] $tc y x
         contact n $nclk [expr {$ni + 0.06}] 1.26
         rect locali [expr {$g4 - 0.09}] [expr {$t1 - 0.085}] [expr {$nclk + 0.085}] [expr {$t1 + 0.085}]
         rect locali [expr {$g5 - 0.165}] [expr {$tc - 0.085}] [expr {$g11 + 0.195}] [expr {$tc + 0.085}]

@@ -75,7 +75,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 680 -360 0 0 {name=l14 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 720 -360 0 1 {name=l15 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -260 0 0 {name=M6
-W=0.8
+W=0.72
 L=0.15
 nf=1
 mult=1

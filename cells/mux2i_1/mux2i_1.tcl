@@ -13,14 +13,15 @@ namespace eval template {
 # widths: inverter, select stacks, data devices
 # The left data column (n A1, p A0) holds both its pads above the S strap,
 # so its two widths add up to 1.785 at most. The right one (p A1, n A0) puts
-# its pads on either side of the gate and takes 1.875.
+# its pads on either side of the gate, and with the A0 pad held clear of the
+# edge its two widths add up to 1.78 at most.
 set inverter_n 0.42
 set inverter_p 0.42
 set select_n 0.42
 set select_p 0.74
 set left_n 0.68
 set left_p 1.1
-set data_n 0.8
+set data_n 0.72
 set data_p 1.06
 
 set n_bottom 0.235
@@ -35,7 +36,7 @@ set strap [expr {$n_left - 0.065}]
 set a1_left [expr {$n_left + 0.275}]
 set a0_left [expr {$a1_left + 0.48}]
 set a0_y [expr {$n_data + 0.275}]
-set a1_y [expr {$a0_y + 0.39}]
+set a1_y [expr {$p_data - 0.32}]
 set sb_y [expr {$p_select - 0.32}]
 
 begin mux2i_1 8
@@ -103,13 +104,13 @@ rect locali 0.975 [expr {$a0_left - 0.105}] 1.705 [expr {$a0_left + 0.085}]
 pin A0 2 [expr {$a0_left - 0.105}] 2.12 input
 
 # right data pads: A0 to the right of the gate, A1 to the left and above
-# The gates stop on thin poly stubs, so the pads sit 0.39 apart instead of 0.48.
-rect poly 3.085 [expr {$a0_y - 0.165}] 3.325 [expr {$a0_y + 0.015}]
-poly_cut 3.46 $a0_y 3.325 [expr {$a0_y - 0.165}] 3.595 [expr {$a0_y + 0.165}]
-rect locali 3.375 [expr {$a0_y - 0.165}] 3.605 [expr {$a0_y + 0.165}]
+# The A0 pad is wide rather than tall, so that it keeps the poly spacing to
+# the A1 pad with its npc 0.27 inside the edge.
+poly_cut 3.385 $a0_y 3.22 [expr {$a0_y - 0.135}] 3.55 [expr {$a0_y + 0.135}]
+rect locali 3.3 [expr {$a0_y - 0.165}] 3.605 [expr {$a0_y + 0.165}]
 poly_cut 2.98 $a1_y 2.845 [expr {$a1_y - 0.165}] 3.115 [expr {$a1_y + 0.165}]
 rect locali 2.815 [expr {$a1_y - 0.085}] 3.145 [expr {$a1_y + 0.085}]
-pin A1 6 [expr {$a1_left - 0.085}] 2.49 input
+pin A1 6 [expr {$a1_y - 0.085}] 2.49 input
 
 # sb gate pad, li1 up to the sb wire
 poly_cut 2.5 $sb_y 2.365 [expr {$sb_y - 0.165}] 2.635 [expr {$sb_y + 0.165}]
@@ -120,10 +121,11 @@ contact n 2.16 0.335 [expr {$n_select - 0.08}]
 contact p 2.16 [expr {$p_select + 0.08}] 2.995
 pin Y 4 0.255 3.075 output
 
-# A1 wire from the left pad to the pin
+# A1 wire from the left pad, up to the right pad left of the A0 pad
 via 1.14 $a1_left y
-wire metal1 1.14 $a1_left 3.12 $a1_left 0.14
-via 3.12 $a1_left y
+wire metal1 1.14 $a1_left 2.98 $a1_left 0.14
+via 2.98 $a1_left y
+rect locali 2.895 [expr {$a1_left - 0.085}] 3.065 [expr {$a1_y + 0.085}]
 
 # A0 wire level with the left pad, down the right edge
 via 1.62 $a0_left y

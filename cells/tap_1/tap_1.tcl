@@ -3,7 +3,7 @@ source tech/template.tcl
 namespace eval template {
     begin tap_1 1
     rails
-    wells {{0 0.195 0.48 0.855}} {{0 2.475 0.48 3.135}}
+    tap_wells
 
     # substrate tap to VGND
     rect psubdiff 0.135 0.32 0.345 0.73

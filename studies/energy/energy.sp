@@ -22,8 +22,8 @@ xm4 Y S pu0 VPB sky130_fd_pr__pfet_01v8_hvt l=0.15 w={select_p} nf=1
 xm5 Y sb pd0 VNB sky130_fd_pr__nfet_01v8 l=0.15 w={select_n} nf=1
 + ad={select_n*0.29} as={select_n*0.29} pd={2*(select_n+0.29)} ps={2*(select_n+0.29)} nrd={0.29/select_n} nrs={0.29/select_n}
 + sa=0 sb=0 sd=0
-xm6 pd0 A0 VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.8 nf=1
-+ ad={0.8*0.29} as={0.8*0.29} pd={2*(0.8+0.29)} ps={2*(0.8+0.29)} nrd={0.29/0.8} nrs={0.29/0.8}
+xm6 pd0 A0 VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.72 nf=1
++ ad={0.72*0.29} as={0.72*0.29} pd={2*(0.72+0.29)} ps={2*(0.72+0.29)} nrd={0.29/0.72} nrs={0.29/0.72}
 + sa=0 sb=0 sd=0
 xm7 pu1 A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt l=0.15 w=1.06 nf=1
 + ad={1.06*0.29} as={1.06*0.29} pd={2*(1.06+0.29)} ps={2*(1.06+0.29)} nrd={0.29/1.06} nrs={0.29/1.06}
