@@ -135,20 +135,20 @@ test gating-interpolate-4 {a load above the axis fails} -body {
 
 test gating-liberty-1 {dfn_1's clock-to-output at tt equals the hand interpolation of its four table values} -body {
     set slew [expr {(0.1 - 0.0531) / (0.1224 - 0.0531)}]
-    set rise_load [expr {(0.0030218800 - 0.0013) / (0.0035 - 0.0013)}]
-    set fall_load [expr {(0.0030146200 - 0.0013) / (0.0035 - 0.0013)}]
+    set rise_load [expr {(0.0029925300 - 0.0013) / (0.0035 - 0.0013)}]
+    set fall_load [expr {(0.0029853700 - 0.0013) / (0.0035 - 0.0013)}]
     set rise [expr {(1 - $slew) * (0.26039 + $rise_load * (0.27926 - 0.26039))
         + $slew * (0.29039 + $rise_load * (0.30926 - 0.29039))}]
     set fall [expr {(1 - $slew) * (0.28043 + $fall_load * (0.29244 - 0.28043))
         + $slew * (0.31260 + $fall_load * (0.32461 - 0.31260))}]
-    lassign [gating::clock_to_q $library fidmux__dfn_1 Q CLK_N 0.1 0.0030218800 0.0030146200] found_rise found_fall
+    lassign [gating::clock_to_q $library fidmux__dfn_1 Q CLK_N 0.1 0.0029925300 0.0029853700] found_rise found_fall
     list [expr {abs($found_rise - $rise) < 1e-9}] [expr {abs($found_fall - $fall) < 1e-9}] \
         [format %.4f $rise] [format %.4f $fall]
-} -result {1 1 0.2955 0.3116}
+} -result {1 1 0.2952 0.3114}
 
 test gating-liberty-2 {a pin's rise and fall capacitance} -body {
     list [gating::capacitance $library fidmux__mux2i_1 A1 rise] [gating::capacitance $library fidmux__mux2i_1 A1 fall]
-} -result {0.0030218800 0.0030146200}
+} -result {0.0029925300 0.0029853700}
 
 test gating-liberty-3 {an inverter's rising output takes the slew of its falling input, in both orders} -body {
     list [gating::cell_delay $library fidmux__inv_1 A Y rise {rise 0.0531 fall 0.1224} 0.0035] \
@@ -237,7 +237,7 @@ test gating-run-1 {the clean stage meets all eight checks at tt and ss, each wit
 
 test gating-run-2 {A1's setup at tt is half the period less dfn_1's falling clock-to-output from the hand interpolation} -body {
     set slack [lindex [lsearch -inline -index 1 [lsearch -all -inline -index 2 [rows [lindex $clean 1]] setup] out_mux/A1] 4]
-    expr {abs($slack - (2000.0 - 311.56)) < 0.1}
+    expr {abs($slack - (2000.0 - 311.40)) < 0.1}
 } -result 1
 
 test gating-run-3 {OpenSTA makes no check of its own from the gating commands on mux2i_1} -body {
