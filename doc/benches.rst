@@ -90,7 +90,7 @@ Results
 ~~~~~~~
 
 The figures come from the whole sign-off run (``signoff run
-signoff/fidmux.toml -D set=all``) of 2026-12-20 on commit 593fbab, which
+signoff/fidmux.toml -D set=all``) of 2026-12-20 on commit e74d010, which
 ended SIGNOFF OPEN.
 
 ========================  ======  ======  =================
@@ -100,7 +100,7 @@ glitch.fidmux_pct         3.17    3.05    at most 10
 glitch.aoi_pct            103     103.3   at least 50
 glitch.fidmux_held_pct    2.39    3.53    at most 5
 glitch.float_held_pct     23.08   23.08   at least 10
-glitch.fidmux_peak_pct    21.78   21.89   printed
+glitch.fidmux_peak_pct    21.78   21.88   printed
 kit_pct                   1.29    1.18    printed
 kit_held_pct              1.11    1.99    printed
 kit_peak_pct              15.80   15.49   printed
@@ -147,17 +147,17 @@ At ss_100C_1v60:
 skew    plain                      held
 (ns)    mux2i_1   a22oi    kit     mux2i_1   a22oi    kit     undriven
 ======  ========  =======  ======  ========  =======  ======  =========
--0.5    3.05      73.7     1.00    0.25      0.07     0.23    23.1
--0.2    3.05      27.1     1.00    0.25      0.07     0.23    23.1
--0.1    3.05      10.2     1.00    0.25      0.07     0.23    23.1
-0       3.05      3.3      1.00    0.25      0.07     0.23    23.1
-0.05    3.05      3.7      1.00    0.25      0.07     0.23    23.1
-0.1     3.05      4.0      1.00    0.25      0.08     0.23    23.1
-0.2     3.05      17.3     1.00    0.25      0.08     0.23    23.1
-0.5     3.05      66.7     1.00    0.25      0.16     0.23    23.1
-1       3.05      100.8    1.00    0.25      26.76    0.23    23.1
-1.5     3.05      103.2    1.00    0.25      99.07    0.23    23.1
-2       3.05      103.3    1.00    0.25      99.07    0.23    23.1
+-0.5    3.05      73.7     1.00    0.24      0.07     0.23    23.1
+-0.2    3.05      27.1     1.00    0.24      0.07     0.23    23.1
+-0.1    3.05      10.2     1.00    0.24      0.07     0.23    23.1
+0       3.05      3.3      1.00    0.24      0.07     0.23    23.1
+0.05    3.05      3.7      1.00    0.24      0.07     0.23    23.1
+0.1     3.05      4.0      1.00    0.24      0.08     0.23    23.1
+0.2     3.05      17.3     1.00    0.24      0.08     0.23    23.1
+0.5     3.05      66.7     1.00    0.24      0.16     0.23    23.1
+1       3.05      100.8    1.00    0.24      26.76    0.23    23.1
+1.5     3.05      103.2    1.00    0.24      99.07    0.23    23.1
+2       3.05      103.3    1.00    0.24      99.07    0.23    23.1
 ======  ========  =======  ======  ========  =======  ======  =========
 
 The a22oi mux glitches wherever both of its select inputs are low for a
@@ -287,7 +287,7 @@ phase or a mux.
 Results
 ~~~~~~~
 
-From the whole sign-off run of 2026-12-20 on commit 593fbab (extracted
+From the whole sign-off run of 2026-12-20 on commit e74d010 (extracted
 netlists):
 
 ===============================  =========  =========  =========
@@ -295,12 +295,12 @@ figure at tt_025C_1v80           mux2i_1    kit        a22oi
                                             mux2i_1    mux
 ===============================  =========  =========  =========
 S transition, A0 = A1 (fJ)       11.23      14.51      14.16
-S transition, A0 != A1 (fJ)      30.55      38.69      36.72
-A0 transition (fJ)               28.14      26.32      27.81
+S transition, A0 != A1 (fJ)      30.56      38.69      36.72
+A0 transition (fJ)               27.85      26.32      27.81
 S charge on its rise, A0 = A1    6.00       8.58       8.13
 (fC, mean of same0 and same1)
 slowest S to Y (ps)              276.5      280.6      266.6
-slowest A0 to Y (ps)             267.5      246.5      255.0
+slowest A0 to Y (ps)             266.1      246.5      255.0
 ===============================  =========  =========  =========
 
 ===============================  =========  =========  =========
@@ -309,9 +309,9 @@ figure at ss_100C_1v60           mux2i_1    kit        a22oi
 ===============================  =========  =========  =========
 S transition, A0 = A1 (fJ)       9.02       11.49      11.32
 S transition, A0 != A1 (fJ)      24.56      30.94      29.59
-A0 transition (fJ)               22.48      21.08      22.19
+A0 transition (fJ)               22.25      21.08      22.19
 slowest S to Y (ps)              409.7      409.1      390.8
-slowest A0 to Y (ps)             383.8      353.0      366.5
+slowest A0 to Y (ps)             381.6      353.0      366.5
 ===============================  =========  =========  =========
 
 ==========================  ======  ======  ================
@@ -319,14 +319,14 @@ row                         tt      ss      limit
 ==========================  ======  ======  ================
 select_energy               0.774   0.785   at most 1
 select_delay                0.985   1.001   at most 1.3
-data_delay                  1.085   1.087   at most 1.3
+data_delay                  1.079   1.081   at most 1.3
 select_energy_stretch       0.774   0.785   at most 0.6, missed
 delay_stretch               0.985   1.001   at most 1.0, missed at ss
 ==========================  ======  ======  ================
 
 An idle select edge of mux2i_1 costs 0.77 of the kit's, because S carries
 3.3 fF against the kit's 4.8 fF and the inner complement is small. The
-data edge costs 1.07 of the kit's, because A0 and A1 drive wider data
+data edge costs 1.06 of the kit's, because A0 and A1 drive wider data
 devices. The slowest arc of mux2i_1 is S rising with A0 = 1 and A1 = 0
 (Y rising through the p stack of A1 and sb), and of the data arcs A0
 falling.
@@ -354,7 +354,7 @@ most 5%), at both corners. The script also checks that the copy at the
 cell's own widths reads as the cell's schematic within 0.5% in energy and
 in both delays, so the copy cannot drift from the cell.
 
-The figures come from ``make energy-study`` of 2026-12-20 on commit 593fbab
+The figures come from ``make energy-study`` of 2026-12-20 on commit e74d010
 (schematic netlists, 100 ps edges, 10 fF loads). E is the energy of one S
 transition with A0 = A1, the ratios are over the kit's mux2i_1, and held is
 the largest held offset of the slowest-edge lanes at ss_100C_1v60.
@@ -363,22 +363,22 @@ the largest held offset of the slowest-edge lanes at ss_100C_1v60.
 point  inverter     select       E (fJ)  slowest  E         S delay      A0 delay     held ss  within
        n / p        n / p        tt      (ps) tt  ratio tt  ratio tt/ss  ratio tt/ss  (%)
 =====  ===========  ===========  ======  =======  ========  ===========  ===========  =======  ======
-1      0.42 / 0.42  0.42 / 0.42  6.18    387      0.58      1.52 / 1.67  1.72 / 1.88  2.10     no
-2      0.42 / 0.42  0.42 / 0.55  6.54    331      0.61      1.31 / 1.34  1.47 / 1.50  1.96     no
-3      0.42 / 0.42  0.42 / 0.65  6.80    302      0.64      1.20 / 1.22  1.34 / 1.35  2.10     no
-4      0.42 / 0.42  0.5 / 0.65   7.07    308      0.66      1.23 / 1.25  1.37 / 1.38  2.22     no
-5      0.42 / 0.42  0.42 / 0.74  7.04    285      0.66      1.13 / 1.14  1.26 / 1.26  2.23     yes
-6      0.42 / 0.42  0.42 / 0.84  7.29    271      0.69      1.08 / 1.08  1.20 / 1.20  2.38     yes
-7      0.42 / 0.42  0.5 / 0.84   7.56    276      0.71      1.10 / 1.11  1.23 / 1.22  2.49     yes
-8      0.42 / 0.42  0.65 / 1     8.47    269      0.80      1.09 / 1.10  1.20 / 1.19  2.82     yes
-9      0.42 / 0.55  0.42 / 0.42  6.55    387      0.62      1.53 / 1.68  1.72 / 1.88  2.11     no
-10     0.42 / 0.55  0.42 / 0.55  6.91    331      0.65      1.31 / 1.34  1.47 / 1.50  2.00     no
-11     0.42 / 0.55  0.42 / 0.65  7.17    302      0.67      1.20 / 1.22  1.34 / 1.35  2.14     no
-12     0.42 / 0.55  0.5 / 0.65   7.44    308      0.70      1.23 / 1.25  1.37 / 1.38  2.26     no
-13     0.42 / 0.55  0.42 / 0.74  7.41    285      0.70      1.14 / 1.15  1.26 / 1.26  2.27     yes
-14     0.42 / 0.55  0.42 / 0.84  7.67    272      0.72      1.08 / 1.09  1.21 / 1.20  2.42     yes
-15     0.42 / 0.55  0.5 / 0.84   7.94    276      0.75      1.11 / 1.12  1.23 / 1.22  2.52     yes
-16     0.42 / 0.55  0.65 / 1     8.85    269      0.83      1.09 / 1.10  1.20 / 1.19  2.82     yes
+1      0.42 / 0.42  0.42 / 0.42  6.18    385      0.58      1.53 / 1.67  1.71 / 1.87  1.92     no
+2      0.42 / 0.42  0.42 / 0.55  6.54    330      0.61      1.31 / 1.34  1.46 / 1.49  1.96     no
+3      0.42 / 0.42  0.42 / 0.65  6.80    301      0.64      1.20 / 1.22  1.33 / 1.34  2.10     no
+4      0.42 / 0.42  0.5 / 0.65   7.07    306      0.66      1.23 / 1.25  1.36 / 1.37  2.22     no
+5      0.42 / 0.42  0.42 / 0.74  7.04    284      0.66      1.13 / 1.14  1.26 / 1.26  2.23     yes
+6      0.42 / 0.42  0.42 / 0.84  7.29    270      0.69      1.08 / 1.08  1.20 / 1.19  2.38     yes
+7      0.42 / 0.42  0.5 / 0.84   7.56    275      0.71      1.10 / 1.11  1.22 / 1.22  2.49     yes
+8      0.42 / 0.42  0.65 / 1     8.47    268      0.80      1.09 / 1.10  1.19 / 1.18  2.82     yes
+9      0.42 / 0.55  0.42 / 0.42  6.55    385      0.62      1.53 / 1.68  1.71 / 1.87  1.92     no
+10     0.42 / 0.55  0.42 / 0.55  6.91    330      0.65      1.32 / 1.34  1.46 / 1.49  2.00     no
+11     0.42 / 0.55  0.42 / 0.65  7.17    301      0.67      1.20 / 1.22  1.33 / 1.34  2.14     no
+12     0.42 / 0.55  0.5 / 0.65   7.44    306      0.70      1.23 / 1.25  1.36 / 1.37  2.26     no
+13     0.42 / 0.55  0.42 / 0.74  7.41    284      0.70      1.14 / 1.15  1.26 / 1.26  2.27     yes
+14     0.42 / 0.55  0.42 / 0.84  7.67    270      0.72      1.08 / 1.09  1.20 / 1.19  2.42     yes
+15     0.42 / 0.55  0.5 / 0.84   7.94    275      0.75      1.11 / 1.12  1.22 / 1.22  2.52     yes
+16     0.42 / 0.55  0.65 / 1     8.85    268      0.83      1.09 / 1.10  1.19 / 1.18  2.82     yes
 =====  ===========  ===========  ======  =======  ========  ===========  ===========  =======  ======
 
 Point 5 was chosen: inverter n 0.42 and p 0.42, select devices n 0.42 and
@@ -392,7 +392,7 @@ device costs energy and buys no delay, since the rising output is the slow
 one.
 
 The schematic ratios of mux2i_1 read higher than the extracted ones: the
-data delay ratio is 1.26 at point 5 on the schematics and 1.09 extracted.
+data delay ratio is 1.26 at point 5 on the schematics and 1.08 extracted.
 The schematic netlist gives every diffusion its own 0.29 um contact strip,
 where the layout shares the inner nodes of the stacks, and the kit's
 schematic has no wiring. The choice is therefore conservative, and points 2

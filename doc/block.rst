@@ -44,8 +44,8 @@ stream. ``load`` and ``d`` are set up to the rising edge like any dfp_1 input.
 
 The block is meant for a 250 MHz clock (T = 4 ns). At that period the flow
 reports, with the wires of global routing and an ideal clock, a worst setup
-slack of 1.557 ns and a worst hold slack of 0.280 ns at tt_025C_1v80, and
-1.243 ns and 0.473 ns at ss_100C_1v60. The wave 1 library has no buffer, so
+slack of 1.558 ns and a worst hold slack of 0.278 ns at tt_025C_1v80, and
+1.245 ns and 0.471 ns at ss_100C_1v60. The wave 1 library has no buffer, so
 the flow builds no clock tree and the ``clk`` net is driven by its pin.
 
 Flow
@@ -101,8 +101,9 @@ leave n-wells closer than their spacing and a wider gap would split the well.
 Results
 -------
 
-Figures of the ``make block`` run of 2026-12-19 (log ``build/log/block.txt``)
-and of the routed check in ``make test`` of the same day.
+Figures of the ``make block`` run of 2026-12-20 on commit e74d010 (log
+``build/log/block.txt``) and of the routed check in ``make test`` of the same
+run.
 
 ========================  ================================================
 figure                    value
@@ -111,7 +112,7 @@ instances                 9 mux2i_1, 9 dfp_1, 1 dfn_1, 5 inv_1, 1 einv_1,
                           309 tap_1 (22 from tapcell, 287 fill)
 core area                 848.75 um2
 utilisation               46% before fill (390 um2 of cells and taps)
-wirelength                452 um (met1 130, met2 274, met3 46)
+wirelength                462 um (met1 133, met2 286, met3 41)
 routing violations        0
 antenna violations        0
 worst tap distance        13.92 um (start of ROW_1)

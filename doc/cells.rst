@@ -31,7 +31,7 @@ inv_1    n 0.65, p 1.00
 einv_1   TE inverter n 0.42, p 0.42. VPWR to Z: p(A) 1.00, p(teb) 1.00.
          VGND to Z: n(A) 0.65, n(TE) 0.65
 mux2i_1  S inverter n 0.42, p 0.42. Branch 0: p(A0) 1.10, p(S) 0.74,
-         n(A0) 0.80, n(sb) 0.42. Branch 1: p(A1) 1.06, p(sb) 0.74,
+         n(A0) 0.72, n(sb) 0.42. Branch 1: p(A1) 1.06, p(sb) 0.74,
          n(A1) 0.68, n(S) 0.42
 dfp_1,   22 devices: clock inverter n 0.42, p 0.42; D inverter n 0.42,
 dfn_1    p 0.65; master and slave pass gates n 0.42, p 0.42; latch
@@ -62,7 +62,7 @@ low. In a serializer S is a clock, whose slews lie well under the limit.
 The table gives the largest held offset of the coupled glitch run for each S
 slew, with the neighbour moved from half a ramp before S starts to the end of
 the ramp (the slow lanes of ``benches/glitch.sp``, run by ngspice on the
-extracted netlists of commit 593fbab on 2026-12-20 with the slew set to each
+extracted netlists of commit e74d010 on 2026-12-20 with the slew set to each
 value in turn, and the lanes started 1 ns later for 1.5 ns). The row
 glitch_held allows 5% of VDD.
 
@@ -70,8 +70,8 @@ glitch_held allows 5% of VDD.
 S slew (ns)    mux2i_1, tt (%)  mux2i_1, ss (%)  kit mux2i_1, ss (%)
 =============  ===============  ===============  ===================
 0.651          2.39             3.53             1.99
-1.0            2.55             5.25             2.91
-1.5            2.83             13.18            4.27
+1.0            2.54             5.25             2.91
+1.5            2.83             13.19            4.27
 =============  ===============  ===============  ===================
 
 The select devices of the select-energy study (n 0.42, p 0.74) leave the
@@ -87,10 +87,10 @@ Figures beside the kit
 mux2i_1 is compared with sky130_fd_sc_hd__mux2i_1 and the a22oi mux by the
 comparison bench (``doc/benches.rst``), which drives all three from the same
 100 ps edges into 10 fF. The energies and delays below come from that bench
-in the whole sign-off run of 2026-12-20 on commit 593fbab, at tt_025C_1v80.
+in the whole sign-off run of 2026-12-20 on commit e74d010, at tt_025C_1v80.
 Pin capacitances are read from the committed Liberty
-``lib/fidmux__tt_025C_1v80.lib`` (characterisation of 2026-12-20 on the
-netlists of ``signoff extract``) and from the kit's
+``lib/fidmux__tt_025C_1v80.lib`` (characterisation of 2026-12-20 on commit
+514ea0d, on the netlists of ``signoff extract``) and from the kit's
 ``sky130_fd_sc_hd__tt_025C_1v80.lib``.
 
 ==========================================  ==========  ===========  =========
@@ -98,18 +98,18 @@ figure                                      mux2i_1     kit mux2i_1  a22oi mux
 ==========================================  ==========  ===========  =========
 area (um2)                                  12.787      10.010       11.261
 S capacitance (fF)                          3.33        4.65
-A0, A1 capacitance (fF)                     3.17, 3.02  2.21, 2.26
+A0, A1 capacitance (fF)                     3.05, 2.99  2.21, 2.26
 S transition, A0 = A1, with the charge      11.23       14.51        14.16
 that S draws (fJ)
-S transition, A0 != A1 (fJ)                 30.55       38.69        36.72
-A0 transition (fJ)                          28.14       26.32        27.81
+S transition, A0 != A1 (fJ)                 30.56       38.69        36.72
+A0 transition (fJ)                          27.85       26.32        27.81
 slowest S to Y (ps)                         276.5       280.6        266.6
-slowest A0 to Y (ps)                        267.5       246.5        255.0
+slowest A0 to Y (ps)                        266.1       246.5        255.0
 ==========================================  ==========  ===========  =========
 
 One idle select transition of mux2i_1 costs 0.77 of the kit's (0.79 at
 ss_100C_1v60), its slowest select arc is 0.99 of the kit's (1.00 at ss) and
-its slowest data arc 1.09. The area of the a22oi mux is that of a22oi_1 and
+its slowest data arc 1.08. The area of the a22oi mux is that of a22oi_1 and
 inv_1 together.
 
 The select devices and the select inverter were sized by the select-energy
@@ -124,8 +124,8 @@ the kit's delay.
 The figures of inv_1, einv_1 and the flip-flops are read from the same
 Liberty files. Delays are the slowest arc of the pin at an input slew of
 0.1224 ns and a load of 9.4 fF (the kit's table is interpolated to that
-load). The characterisation of 2026-12-20 changed only mux2i_1 in the
-Liberty.
+load). The characterisation on commit 514ea0d changed mux2i_1 and dfp_1 in the
+Liberty, dfp_1 only below the printed digits.
 
 inv_1 and einv_1 against the kit's inv_1 and einvp_1:
 
@@ -167,7 +167,7 @@ clock capacitance (fF)          4.18       4.27       1.79         1.79
 D capacitance (fF)              1.96       1.96       1.68         1.97
 clock energy per cycle, D       25.6       25.9       45.7         46.5
 constant (fJ)
-energy per cycle, D toggling    63.9       76.7       70.2         64.2
+energy per cycle, D toggling    63.9       76.7       70.2         72.7
 (fJ)
 clock to Q, rise / fall (ps)    333 / 232  355 / 349  372 / 347    461 / 393
 ==============================  =========  =========  ===========  ===========

@@ -30,7 +30,8 @@ Findings of the plan review
      - ``benches/glitch.sp``, run by ``signoff`` at both corners (rows
        glitch, glitch_seen, glitch_held, float_seen), and the fault
        ``exposed_sel`` (``tests/faults/exposed_sel.patch``), which must fail
-       glitch_held (caught at 21.27% tt and 21.15% ss on 2026-12-20).
+       glitch_held (caught at 21.74% at tt and 21.67% at ss in the
+       sign-off run of 2026-12-20 on commit e74d010).
        ``tests/glitch.test`` checks the measures against the
        charge-sharing and pulse hand figures.
    * - DR-2
@@ -43,13 +44,13 @@ Findings of the plan review
        from its -high or -low declaration and launching edge. It is accepted
        only when the clean slacks equal a hand figure from Liberty within
        1 ps.
-     - ``make sta`` (``sta/run.tcl``) on commit 7ea65d6: the clean np-
+     - ``make sta`` (``sta/run.tcl``) on commit e74d010: the clean np-
        stage meets every check at tt and ss and equals the hand figures
-       (setup 1688.44 and 1724.74 ps, hold 295.46 and 197.05 ps at tt), and
+       (setup 1688.60 and 1725.81 ps, hold 295.21 and 196.39 ps at tt), and
        OpenSTA made no gating check, which stays as row
        ``plan:sta:gating_check``. The fault ``swap_gating``
-       (``tests/faults/swap_gating.patch``) is caught with setup at -311.56
-       and -275.26 ps at tt. ``tests/gating.test`` covers the writer, the
+       (``tests/faults/swap_gating.patch``) is caught with setup at -311.40
+       and -274.19 ps at tt. ``tests/gating.test`` covers the writer, the
        hand figures and the judgement.
    * - DR-3
      - The CI budget reached 57 of 60 minutes on 2 cores without the block's
@@ -113,7 +114,7 @@ Cases of the second review
        draws on its rising edge, the same way for all three muxes.
      - ``benches/compare.sp`` under rows select_energy, select_delay and
        data_delay, in the whole sign-off run of 2026-12-20 on commit
-       593fbab (energy ratio 0.774 at tt and 0.785 at ss).
+       e74d010 (energy ratio 0.774 at tt and 0.785 at ss).
        ``tests/compare.test`` checks that a bare 10 fF on S reads
        C V\ :sup:`2` a cycle and that charge drawn on the falling edge reads
        zero.
@@ -166,8 +167,8 @@ with the select devices next to Y.
        the Liberty, S tables ending there). The slow lanes of
        ``benches/glitch.sp`` use that slew and move the neighbour from half
        a ramp before S starts to the end of the ramp, under row
-       glitch_held (3.52% at ss in the sign-off run of 2026-12-20, the
-       kit's mux2i_1 1.99%). ``tests/glitch.test`` ties the bench's slew to
+       glitch_held (3.53% at ss in the sign-off run of 2026-12-20 on
+       commit e74d010, the kit's mux2i_1 1.99%). ``tests/glitch.test`` ties the bench's slew to
        the Liberty.
 
 Cases that held: a 0 written into a master latch against its pull-up (D

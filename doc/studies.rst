@@ -166,19 +166,19 @@ setup figure, and its delay to the deselect edge is taken from the hold
 figure. A row shows ``opposite`` where the data is launched on the edge
 opposite its selecting edge.
 
-The table comes from ``make sta`` on commit 7ea65d6.
+The table comes from ``make sta`` on commit e74d010.
 
 ======  ==========  =====  ========  ===========  ===========
 corner  pin         check  launch    slack        hand figure
 ======  ==========  =====  ========  ===========  ===========
-tt      out_mux/A1  setup  opposite  1688.44 ps   1688.44 ps
-tt      out_mux/A1  hold   opposite  295.46 ps    295.46 ps
-tt      out_mux/A0  setup  opposite  1724.74 ps   1724.74 ps
-tt      out_mux/A0  hold   opposite  197.05 ps    197.05 ps
-ss      out_mux/A1  setup  opposite  1505.57 ps   1505.57 ps
-ss      out_mux/A1  hold   opposite  471.33 ps    471.33 ps
-ss      out_mux/A0  setup  opposite  1547.02 ps   1547.02 ps
-ss      out_mux/A0  hold   opposite  301.40 ps    301.40 ps
+tt      out_mux/A1  setup  opposite  1688.60 ps   1688.60 ps
+tt      out_mux/A1  hold   opposite  295.21 ps    295.21 ps
+tt      out_mux/A0  setup  opposite  1725.81 ps   1725.81 ps
+tt      out_mux/A0  hold   opposite  196.39 ps    196.39 ps
+ss      out_mux/A1  setup  opposite  1505.80 ps   1505.80 ps
+ss      out_mux/A1  hold   opposite  470.96 ps    470.96 ps
+ss      out_mux/A0  setup  opposite  1548.54 ps   1548.54 ps
+ss      out_mux/A0  hold   opposite  300.46 ps    300.46 ps
 ======  ==========  =====  ========  ===========  ===========
 
 Every check is met and equals its hand figure to the printed 0.01 ps. The
@@ -187,20 +187,20 @@ fault ``swap_gating`` (``tests/faults/swap_gating.patch``) swaps ``-high`` and
 the other is shown. Each input is then launched on its declared selecting
 edge, the stand-in stays zero-cycle, and every setup check fails by the
 launching flop's clock-to-Q. The swapped figures below come from ``make sta``
-on a copy of commit 7ea65d6 with the patch applied, which exits with an error
+on a copy of commit e74d010 with the patch applied, which exits with an error
 and prints each violation.
 
 ======  ==========  =====  ========  ===========  ===========
 corner  pin         check  launch    slack        hand figure
 ======  ==========  =====  ========  ===========  ===========
-tt      out_mux/A1  setup  same      -311.56 ps   -311.56 ps
-tt      out_mux/A1  hold   same      6295.46 ps   none
-tt      out_mux/A0  setup  same      -275.26 ps   -275.26 ps
-tt      out_mux/A0  hold   same      6197.05 ps   none
-ss      out_mux/A1  setup  same      -494.43 ps   -494.43 ps
-ss      out_mux/A1  hold   same      6471.33 ps   none
-ss      out_mux/A0  setup  same      -452.98 ps   -452.98 ps
-ss      out_mux/A0  hold   same      6301.40 ps   none
+tt      out_mux/A1  setup  same      -311.40 ps   -311.40 ps
+tt      out_mux/A1  hold   same      6295.21 ps   none
+tt      out_mux/A0  setup  same      -274.19 ps   -274.19 ps
+tt      out_mux/A0  hold   same      6196.39 ps   none
+ss      out_mux/A1  setup  same      -494.20 ps   -494.20 ps
+ss      out_mux/A1  hold   same      6470.96 ps   none
+ss      out_mux/A0  setup  same      -451.46 ps   -451.46 ps
+ss      out_mux/A0  hold   same      6300.46 ps   none
 ======  ==========  =====  ========  ===========  ===========
 
 OpenSTA pairs the hold check of an input launched on its selecting edge one
