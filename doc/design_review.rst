@@ -247,3 +247,66 @@ the plan that will cover it, and that part stands in ``signoff/pending``.
      - Not yet covered. The fidmux platform and the check of the clock
        buffers come with the block built by the flow scripts (row
        ``plan:block:orfs``).
+
+Beside the kit's high-speed cells
+---------------------------------
+
+A probe with the high-speed neighbours now named by ``library.abuts`` in
+the locked limits found that mux2i_1, dfp_1 and tap_1 fail the kit's KLayout
+deck beside sky130_fd_sc_hs cells, although Magic's full deck and every pair
+of fidmux cells passed. The plan gained the npc rule of the row template and
+the list of 32 neighbours. Section Beside the kit's high-speed cells of the
+design review of the plan holds the review of that change, HS-1 below. HS-0
+is the probe's finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - HS-0
+     - ``signoff run signoff/fidmux.toml --only abutment`` on commit
+       c47db9e: npc.2 with 160 markers at the right edges of mux2i_1 (npc
+       0.195 from the edge) and dfp_1 (0.26), for example mux2i_1 beside
+       sky130_fd_sc_hs__or4_1, whose npc runs to its own edge; psdm.2 (width)
+       at tap_1 beside einvn_2 and sdfbbn_2, where the tap's psdm from 1.66
+       to 2.475 met theirs along 0.315.
+     - high
+     - npc stays 0.27 from both side edges, in ``tech/template.tcl``
+       (``template::rect`` refuses a poly contact nearer) and
+       ``doc/template.rst``. dfp_1's clock poly contact moved 0.01 inward and
+       mux2i_1's A0 pad 0.075, with its n A0 device narrowed from 0.80 to
+       0.72 um in eight sites. tap_1's implant islands end 0.38 from every
+       row edge.
+     - signoff's check ``abutment`` in every run (500 of 846 junctions in
+       the sign-off run of 2026-12-20 on commit e74d010, passed) and the
+       release run ``signoff run signoff/fidmux.toml --release`` on commit
+       c5c5961, whose abutment line passed with no violation on all 846
+       side-by-side junctions in 33 rows (the run failed only on the open
+       rows mux_area, ddr_margin and ddr_glitch). ``tests/template.test`` holds
+       the npc rule's cases. The glitch, comparison and gating figures of
+       the redrawn mux2i_1 are those of ``doc/benches.rst`` and
+       ``doc/studies.rst``.
+   * - HS-1
+     - The first list named twelve cells chosen for their npc bands, which
+       the 0.27 um rule already makes harmless, and covered 9 of the 29
+       implant and well profiles of the high-speed edges. A tap_1 with its
+       n-tap island from 1.66 to 2.90 was clean beside all twelve but failed
+       psdm.1 beside sky130_fd_sc_hs__einvp_1, whose psdm notch at its left
+       edge (2.715 to 3.105) left a gap of 0.185. The old tap_1 also failed
+       psdm.2 beside einvn_2 and sdfbbp_1.
+     - medium
+     - The locked list names 32 cells: one for each of the 29 edge
+       profiles, the spread of npc bands, and the tap, fill and decap
+       cells. Every change to an edge is run once with ``--release``, which
+       lays every junction. tap_1's psdm island stops at 1.275, 0.38 from
+       the psdm that the kit's fill_1 and decap_4 start at 1.655, after a
+       first redraw to 1.28 failed psdm.1 beside them.
+     - signoff's check ``abutment`` against the 32 cells in every run, and
+       the release run on commit c5c5961, which laid all 846 junctions
+       with no violation, beside einvp_1, einvn_2, sdfbbn_2, fill_1 and
+       decap_4 among them.

@@ -137,7 +137,8 @@ conb_1, clkbuf_2, nor4b_4), three are the tap, fill and decap cells
 (tapvpwrvgnd_1, fill_1, decap_4), and the others give one cell for each of
 the 29 nsdm, psdm and n-well profiles that the high-speed cells show within
 0.38 of a side edge. A normal run lays 500 of the side-by-side junctions, and
-a release lays every one of them.
+a release lays every one of them. The release run on commit c5c5961 laid all
+846 junctions of the six cells with no violation.
 
 The first run with that list failed two rules of the kit's KLayout deck,
 though Magic's full deck and every pair of fidmux cells passed. A first
