@@ -32,9 +32,10 @@ test npc-left-2 {one grid step nearer the left edge fails} -setup eight_sites -b
 } -returnCodes error -match glob -result {*from 0.365 to 0.535 comes nearer than 0.27*}
 
 test npc-order-1 {the edges may come in either order} -setup eight_sites -body {
-    list [catch {template::npc_clear 3.47 3.3}] [catch {template::npc_clear 3.475 3.305}] \
-        [catch {template::npc_clear 0.535 0.365}]
-} -result {0 1 1}
+    list [catch {template::npc_clear 3.47 3.3}] \
+        [catch {template::npc_clear 3.475 3.305} right] [string match {*from 3.475 to 3.305 comes nearer*} $right] \
+        [catch {template::npc_clear 0.535 0.365} left] [string match {*from 0.535 to 0.365 comes nearer*} $left]
+} -result {0 1 1 1 1}
 
 test npc-garbled-1 {an edge that is not a number fails} -setup eight_sites -body {
     template::npc_clear 0.5 0.67um
@@ -48,8 +49,9 @@ test npc-begin-1 {a poly contact before the cell is begun fails} -setup {
 } -returnCodes error -result {template: poly contact drawn before begin}
 
 test npc-rect-1 {rect refuses a poly contact at the edge and paints nothing} -setup eight_sites -body {
-    list [catch {template::rect polycont 3.4 1.0 3.57 1.17}] $::painted
-} -result {1 {}}
+    list [catch {template::rect polycont 3.4 1.0 3.57 1.17} said] [string match {*npc round the poly contact*} $said] \
+        $::painted
+} -result {1 1 {}}
 
 test npc-rect-2 {rect paints a poly contact inside the rule, and other layers at the edge} -setup eight_sites -body {
     template::rect polycont 3.3 1.0 3.47 1.17
@@ -58,7 +60,7 @@ test npc-rect-2 {rect paints a poly contact inside the rule, and other layers at
 } -result {polycont poly}
 
 test npc-rect-3 {poly_contact draws through the same rule} -setup eight_sites -body {
-    catch {template::poly_contact 3.5 1.2}
-} -result 1
+    template::poly_contact 3.5 1.2
+} -returnCodes error -match glob -result {*npc round the poly contact from 3.415 to 3.585*}
 
 cleanupTests
