@@ -168,8 +168,8 @@ with the select devices next to Y.
        ``benches/glitch.sp`` use that slew and move the neighbour from half
        a ramp before S starts to the end of the ramp, under row
        glitch_held (3.53% at ss in the sign-off run of 2026-12-20 on
-       commit e74d010, the kit's mux2i_1 1.99%). ``tests/glitch.test`` ties the bench's slew to
-       the Liberty.
+       commit e74d010, the kit's mux2i_1 1.99%). ``tests/glitch.test``
+       ties the bench's slew to the Liberty.
 
 Cases that held: a 0 written into a master latch against its pull-up (D
 trips the latch at 0.78 to 1.22 V over tt, ss, ff, sf and fs at 1.6 and
@@ -309,4 +309,5 @@ is the probe's finding.
      - signoff's check ``abutment`` against the 32 cells in every run, and
        the release run on commit c5c5961, which laid all 846 junctions
        with no violation, beside einvp_1, einvn_2, sdfbbn_2, fill_1 and
-       decap_4 among them.
+       decap_4 among them. sdfbbp_1 is not laid, but its left edge has the
+       psdm profile of sdfbbn_2 (psdm from 2.165), which is.
