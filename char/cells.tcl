@@ -43,6 +43,14 @@ namespace eval char {
             function {Q IQ}
             ff {state IQ inverse IQ_N clocked_on !CLK_N next_state D storage {m mb s sb}}
         }
+        inv_4 {
+            inputs A outputs Y supplies {VGND VNB VPB VPWR} footprint inv
+            function {Y !A}
+        }
+        buf_2 {
+            inputs A outputs X supplies {VGND VNB VPB VPWR} footprint buf
+            function {X A}
+        }
     }
 }
 
@@ -147,7 +155,10 @@ proc char::next {cell levels pin edge} {
     return $levels
 }
 
-# the kit is taken from PDK, as open_pdks sets it
+# The kit is taken from PDK, as open_pdks sets it. The deck reads the corner's section
+# of the kit's combined library with its parameters and continuous models, and leaves
+# out the legacy discrete models (rf, sram, sonos, vpp capacitors), which no fidmux
+# device uses and which took 6 s of every ngspice start to read.
 proc char::models {corner} {
     variable kit
     global env
@@ -162,7 +173,47 @@ proc char::models {corner} {
     if {![file readable $path]} {
         error "no device models at $path"
     }
-    return [list $path [dict get [char::corner $corner] process]]
+    return [char::section $path [dict get [char::corner $corner] process]]
+}
+
+# the .param lines and the continuous includes of one section of a library
+proc char::section {path process} {
+    set folder [file dirname $path]
+    set state before
+    set lines {}
+    set included {}
+    foreach line [split [char::read $path] \n] {
+        set line [string trim $line]
+        if {[regexp {^\.lib\s+(\S+)$} $line -> name] && $name eq $process} {
+            if {$state ne "before"} {
+                error "$path holds section $process twice"
+            }
+            set state inside
+        } elseif {$state eq "inside" && [regexp {^\.endl\y} $line]} {
+            set state after
+        } elseif {$state eq "inside" && [regexp {^\.param\s} $line]} {
+            lappend lines $line
+        } elseif {$state eq "inside" && [regexp {^\.include\s+"?(continuous/[^"\s]+)"?$} $line -> file]} {
+            set model [file join $folder $file]
+            if {![file readable $model]} {
+                error "section $process of $path includes $file, which is not readable"
+            }
+            lappend lines ".include \"$model\""
+            lappend included [file tail $file]
+        }
+    }
+    if {$state eq "before"} {
+        error "$path has no section $process"
+    }
+    if {$state eq "inside"} {
+        error "section $process of $path has no .endl"
+    }
+    foreach needed {models_global.spice models_fet.spice} {
+        if {$needed ni $included} {
+            error "section $process of $path includes no continuous/$needed"
+        }
+    }
+    return $lines
 }
 
 # outputs of the cell at the given input levels: 0, 1 or z

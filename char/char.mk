@@ -6,6 +6,9 @@ CHAR_SOURCES := $(wildcard char/*.tcl)
 char_tables = $(or $(shell tclsh char/char.tcl tables $(1)),$(error char: no tables for cell $(1)))
 
 CHAR_TABLES := $(foreach cell,$(CELLS),$(addprefix $(cell)/,$(call char_tables,$(cell))))
+# the flip-flops' constraint searches are the longest runs, so make starts them first
+CHAR_SEARCHES := $(filter %/setup %/hold %/width,$(CHAR_TABLES))
+CHAR_ORDER := $(CHAR_SEARCHES) $(filter-out $(CHAR_SEARCHES),$(CHAR_TABLES))
 CHAR_LIBS := $(foreach corner,$(CORNERS),build/lib/fidmux__$(corner).lib)
 CHAR_VERILOG := $(foreach cell,$(CELLS),build/verilog/fidmux__$(cell).v)
 
@@ -17,7 +20,7 @@ build/char/$(1)/$(2)/$(3): build/extracted/fidmux__$(2).spice $$(CHAR_SOURCES)
 endef
 
 define char_liberty_rule
-build/lib/fidmux__$(1).lib: $(addprefix build/char/$(1)/,$(CHAR_TABLES)) $(foreach cell,$(CELLS),build/lef/fidmux__$(cell).lef)
+build/lib/fidmux__$(1).lib: $(addprefix build/char/$(1)/,$(CHAR_ORDER)) $(foreach cell,$(CELLS),build/lef/fidmux__$(cell).lef)
 	tclsh char/char.tcl liberty $(1) $$@ $(addprefix build/char/$(1)/,$(CHAR_TABLES))
 endef
 

@@ -96,7 +96,7 @@ proc char::supply_sources {cell vdd} {
 
 proc char::testbench {name cell corner netlist ports title} {
     variable options
-    lassign [char::models $corner] models process
+    set models [char::models $corner]
     set conditions [char::corner $corner]
     set vdd [dict get $conditions vdd]
 
@@ -107,7 +107,7 @@ proc char::testbench {name cell corner netlist ports title} {
     }
 
     set lines [list "* $title" \
-        ".lib $models $process" \
+        {*}$models \
         ".option seed=1" \
         ".temp [dict get $conditions temp]" \
         ".param vdd=$vdd" \

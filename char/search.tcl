@@ -9,7 +9,8 @@ namespace eval char {
     # A capture fails when Q misses its new value or arrives more than pushout later than
     # with ample margin. A search steps 0.5 ns at a time from its start until the outcome
     # turns, at most probes times, and then bisects. Eight halvings of 0.5 ns leave 1.95 ps.
-    variable search {step 0.5 probes 6 steps 8 tolerance 0.002 pushout 0.1}
+    # A search seeded from its neighbours starts with a sixteenth of the step.
+    variable search {step 0.5 probes 6 steps 8 tolerance 0.002 pushout 0.1 fine 16}
 
     # where a search starts, in ns
     variable starts {setup 0 hold 0 width 0.5}
@@ -29,21 +30,31 @@ proc char::verdict {run reference level vdd} {
     return [expr {[dict get $run delay] <= (1.0 + [dict get $search pushout]) * $reference}]
 }
 
-# the least value (ns) at which probe passes, where probe is a command that takes the
-# value and says 1 or 0
-proc char::search {probe start what} {
+# The least value (ns) at which probe passes, where probe is a command that takes the
+# value and says 1 or 0. From the fixed start the search moves step at a time. From a
+# seed, a guess on the grid of the bisection's last step, it moves a fine step at first
+# and doubles it at each probe; every probe stays on that grid, so where the outcome
+# turns once, both searches end on the same value.
+proc char::search {probe start what {seeded 0}} {
     variable search
     set step [dict get $search step]
     set probes [dict get $search probes]
+    set grow 1
+    if {$seeded} {
+        set step [expr {$step / [dict get $search fine]}]
+        set grow 2
+    }
+    set steps [expr {$seeded ? "steps from $step ns, doubling," : "steps of $step ns"}]
     if {[{*}$probe $start]} {
         set passing $start
         set failing [expr {$start - $step}]
         set taken 1
         while {[{*}$probe $failing]} {
             if {[incr taken] > $probes} {
-                error "$what still passes at [format %.6g $failing] ns, $probes steps of $step ns below its start"
+                error "$what still passes at [format %.6g $failing] ns, $probes $steps below its start"
             }
             set passing $failing
+            set step [expr {$step * $grow}]
             set failing [expr {$failing - $step}]
         }
     } else {
@@ -52,13 +63,35 @@ proc char::search {probe start what} {
         set taken 1
         while {![{*}$probe $passing]} {
             if {[incr taken] > $probes} {
-                error "$what still fails at [format %.6g $passing] ns, $probes steps of $step ns above its start"
+                error "$what still fails at [format %.6g $passing] ns, $probes $steps above its start"
             }
             set failing $passing
+            set step [expr {$step * $grow}]
             set passing [expr {$passing + $step}]
         }
     }
     return [char::bisect $probe $passing $failing $what]
+}
+
+# A seed from the answers found so far for one kind of case, keyed by the indices of
+# clock slew and data slew: from the neighbours at lower indices, the corner between
+# them taken away, else the nearest one; on the bisection's grid, or none.
+proc char::seed {found i j} {
+    variable search
+    set grid [expr {[dict get $search step] / (1 << [dict get $search steps])}]
+    set left [list $i [expr {$j - 1}]]
+    set below [list [expr {$i - 1}] $j]
+    set corner [list [expr {$i - 1}] [expr {$j - 1}]]
+    if {[dict exists $found $left] && [dict exists $found $below] && [dict exists $found $corner]} {
+        set guess [expr {[dict get $found $left] + [dict get $found $below] - [dict get $found $corner]}]
+    } elseif {[dict exists $found $left]} {
+        set guess [dict get $found $left]
+    } elseif {[dict exists $found $below]} {
+        set guess [dict get $found $below]
+    } else {
+        return {}
+    }
+    return [expr {round($guess / $grid) * $grid}]
 }
 
 # halve the bracket between a passing and a failing value, in either order
@@ -307,7 +340,7 @@ proc char::Probe {context x} {
 }
 
 # the edge of one case: a reference capture with ample margin, then the search
-proc char::constraint {session cell case vdd} {
+proc char::constraint {session cell case vdd {seed {}}} {
     variable starts
     set what [char::describe $case]
     set clock_ramp [expr {[dict get $case clock_slew] / 0.6}]
@@ -321,7 +354,11 @@ proc char::constraint {session cell case vdd} {
     set delay [dict get $reference delay]
     set context [dict create session $session cell $cell case $case vdd $vdd ample $ample \
         reference $delay window [expr {2.0 * $delay + 0.3}] kind [dict get $case kind] what $what]
-    set found [char::search [list char::Probe $context] [dict get $starts [dict get $case kind]] $what]
+    if {$seed eq ""} {
+        set found [char::search [list char::Probe $context] [dict get $starts [dict get $case kind]] $what]
+    } else {
+        set found [char::search [list char::Probe $context] $seed $what 1]
+    }
     if {$found >= $ample - 0.5} {
         error "$what needs [format %.6g $found] ns, too close to the ample margin of $ample ns"
     }
@@ -375,15 +412,25 @@ proc char::constraint_figures {cell cases results} {
     return [list constraint_slews $constraint_slews constraints $found]
 }
 
-# One ngspice session searches every case of a table.
+# One ngspice session searches every case of a table, each kind of case (pin, edge or
+# level, stored value) seeded from its answers at lower slews.
 proc char::run_constraints {name cell corner netlist ports cases folder title} {
     set vdd [dict get [char::corner $corner] vdd]
+    set slews [lsort -real -unique [lmap case $cases {dict get $case clock_slew}]]
     set deck [char::testbench $name $cell $corner $netlist $ports $title]
     set session [char::open_session $folder $deck]
     set results {}
+    set answers {}
     set failed [catch {
         foreach case $cases {
-            dict set results [dict get $case id] [char::constraint $session $cell $case $vdd]
+            set kind [list [dict get $case kind] [dict get $case pin] [dict get $case value] \
+                [expr {[dict exists $case edge] ? [dict get $case edge] : [dict get $case level]}]]
+            set i [lsearch -exact -real $slews [dict get $case clock_slew]]
+            set j [expr {[dict exists $case data_slew] ? [lsearch -exact -real $slews [dict get $case data_slew]] : 0}]
+            set known [expr {[dict exists $answers $kind] ? [dict get $answers $kind] : {}}]
+            set found [char::constraint $session $cell $case $vdd [char::seed $known $i $j]]
+            dict set answers $kind [list $i $j] $found
+            dict set results [dict get $case id] $found
         }
     } problem options]
     char::close_session $session

@@ -158,4 +158,56 @@ test cli-6 {the table names of a cell} -body {
 A
 TE}}
 
+
+# the models: the corner's section of the kit's library without its legacy part
+
+set sections [file join $cases models sections.lib.spice]
+
+test models-1 {a section gives its parameters and continuous models, with paths from the library's folder} -body {
+    set folder [file join $cases models]
+    string map [list $folder LIB] [char::section $sections tt]
+} -result {{.param corner_factor=1} {.include "LIB/continuous/parameters_fet_tt.spice"} {.include "LIB/continuous/models_global.spice"} {.include "LIB/continuous/models_fet.spice"}}
+
+test models-2 {a library without the section fails} -body {
+    char::section $sections ss
+} -returnCodes error -match glob -result {*sections.lib.spice has no section ss}
+
+test models-3 {a section with no fet models fails} -body {
+    char::section $sections nofet
+} -returnCodes error -match glob -result {section nofet of *sections.lib.spice includes no continuous/models_fet.spice}
+
+test models-4 {a section that includes a missing file fails} -body {
+    char::section $sections unreadable
+} -returnCodes error -match glob -result {section unreadable of * includes continuous/models_absent.spice, which is not readable}
+
+test models-5 {a section written twice, or left open, fails} -body {
+    list [catch {char::section $sections twice} one] $one [catch {char::section $sections open} two] $two
+} -match glob -result {1 {*sections.lib.spice holds section twice twice} 1 {section open of *sections.lib.spice has no .endl}}
+
+test models-6 {the kit's own sections of both corners read} -body {
+    lmap corner {tt_025C_1v80 ss_100C_1v60} {
+        set lines [char::models $corner]
+        list [llength [lsearch -all $lines {.include*continuous/models_fet.spice"}]] [llength [lsearch -all $lines {*corners/*}]]
+    }
+} -result {{1 0} {1 0}}
+
+# a second simulation: the same arcs with the kit's whole library
+test models-7 {inv_1's arcs and energies with the section equal those with the whole library} -body {
+    set folder [scratch models]
+    set netlist [file join $cases fidmux__inv_1.spice]
+    set options [list netlist $netlist slews {0.0531 0.651} loads {0.0035 0.0662}]
+    char::run_table inv_1 tt_025C_1v80 A [file join $folder section] $options
+    rename char::models char::section_models
+    proc char::models {corner} {
+        return [list ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt"]
+    }
+    set failed [catch {char::run_table inv_1 tt_025C_1v80 A [file join $folder whole] $options} problem]
+    rename char::models {}
+    rename char::section_models char::models
+    if {$failed} {
+        error $problem
+    }
+    expr {[char::read [file join $folder section]] eq [char::read [file join $folder whole]]}
+} -result 1
+
 cleanupTests

@@ -62,6 +62,43 @@ test search-5 {a cell that never passes fails} -body {
     char::search {known 10} 0 "setup D rise"
 } -returnCodes error -result {setup D rise still fails at 3 ns, 6 steps of 0.5 ns above its start}
 
+# searches from a seed
+
+test search-6 {from a seed above or below the edge, the search ends where the fixed start's does, in fewer probes} -body {
+    set probed {}
+    set fixed [char::search {known 0.1234} 0 "setup"]
+    set full [llength $probed]
+    set found {}
+    foreach seed {0.15625 0.09375} {
+        set probed {}
+        lappend found [expr {[char::search {known 0.1234} $seed "setup" 1] == $fixed}] [expr {[llength $probed] < $full}]
+    }
+    set found
+} -result {1 1 1 1}
+
+test search-7 {a seed far from the edge doubles its step each probe} -body {
+    set probed {}
+    char::search {known 0.4} 0.0 "setup" 1
+    lrange $probed 0 4
+} -result {0.0 0.03125 0.09375 0.21875 0.46875}
+
+test search-8 {a seeded search that never turns fails} -body {
+    char::search {known 10} 0 "setup D rise" 1
+} -returnCodes error -result {setup D rise still fails at 1.96875 ns, 6 steps from 0.03125 ns, doubling, above its start}
+
+test seed-1 {the corner is taken from the two neighbours at lower slews} -body {
+    char::seed {{0 0} 0.1 {0 1} 0.15 {1 0} 0.08} 1 1
+} -result 0.130859375
+
+test seed-2 {with one neighbour, its answer; the left one before the one below} -body {
+    list [char::seed {{0 0} 0.25 {1 0} 0.5} 1 1] [char::seed {{0 0} 0.25} 0 1] [char::seed {{0 0} 0.25} 1 0] \
+        [char::seed {{0 1} 0.5 {1 0} 0.25} 1 1]
+} -result {0.5 0.25 0.25 0.25}
+
+test seed-3 {no neighbour gives no seed} -body {
+    char::seed {{2 2} 0.25} 0 0
+} -result {}
+
 # one definition of pass and fail
 
 test verdict-1 {a delay 10% over the reference passes, and the two swapped fail} -body {

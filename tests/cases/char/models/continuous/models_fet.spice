@@ -1,0 +1,1 @@
+* models_fet of a test library

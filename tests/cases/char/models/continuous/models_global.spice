@@ -1,0 +1,1 @@
+* models_global of a test library

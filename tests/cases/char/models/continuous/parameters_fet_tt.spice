@@ -1,0 +1,1 @@
+* parameters_fet_tt of a test library
