@@ -3,7 +3,7 @@ ifeq ($(filter -j%,$(MAKEFLAGS)),)
 MAKEFLAGS += -j$(shell nproc)
 endif
 
-CELLS := tap_1 inv_1 einv_1 mux2i_1 dfp_1 dfn_1
+CELLS := tap_1 inv_1 einv_1 mux2i_1 dfp_1 dfn_1 inv_4 buf_2
 CORNERS := tt_025C_1v80 ss_100C_1v60
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/fidmux.toml
