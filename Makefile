@@ -78,8 +78,11 @@ update: all
 unit:
 	tclsh tests/all.tcl
 
+# the wave 1 set, by every drawn and models check that judges cells one by one;
+# liberty and routed read the whole Liberty and the block, which hold the wave 2
+# cells too, so they run in signoff-all only
 signoff-core: all
-	signoff run $(CONFIG) -D set=core --only drawn,models
+	signoff run $(CONFIG) -D set=core --only drc,abutment,lvs,pex,lef,original,logic,arcs
 
 signoff-all: all
 	signoff run $(CONFIG) -D set=all

@@ -70,8 +70,10 @@ Findings of the plan review
        (``-D set=core``) and stops on failure, then signs off the whole
        library (``-D set=all``). Each set's cell list is its own file.
      - ``make test`` stages ``signoff-core`` and ``signoff-all``, run in CI.
-       The routed block is in the core pass: its check ``routed`` runs
-       under ``--only drawn,models``.
+       Since the block holds inv_4 and buf_2, the core pass runs the drawn
+       and models checks that judge cells one by one; ``liberty`` and
+       ``routed``, which read the whole Liberty and the block, run in the
+       whole sign-off only (row ``plan:flow:core_pass``).
    * - DR-5
      - With only a falling-edge retimer on the first chain, the block put out
        each pair second before first.
@@ -188,8 +190,8 @@ These are the findings of section Wave 2 of the design review of the fidmux
 plan, which covers the wave 2 cells, the DDR margin bench and the
 OpenROAD-flow-scripts block with its clock tree and gating checks. Its
 worked cases use the committed tt and ss Liberty of wave 1 and the installed
-flow scripts. None of the fixes is built yet, so each row names the part of
-the plan that will cover it, and that part stands in ``signoff/pending``.
+flow scripts. Each row names the part of the plan that covers it or will
+cover it; a part not built yet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -234,9 +236,12 @@ the plan that will cover it, and that part stands in ``signoff/pending``.
        with rise and fall within 10% of each other over 5 to 60 fF at tt and
        ss, and the routed block bounds the high phase at the output mux
        within 5% of half the period at every corner.
-     - Not yet covered. The balance check comes with buf_2 (row
-       ``plan:cell:buf_2``), the high phase with the block's clock tree
-       (row ``plan:block:orfs``).
+     - Partly covered. Row ``buf2_balance`` of ``signoff/fidmux.toml``
+       runs the balance bench on the extracted buf_2 at 5 to 60 fF at tt
+       and ss (5.31% at most in the whole sign-off on db405d6), and the
+       fault ``unbalanced_buf``, an output p of 1.00 um, fails it (23.43%).
+       The high phase comes with the block's clock tree (row
+       ``plan:block:orfs``).
    * - W2-4
      - The installed flow scripts read clock buffers only from
        CTS_BUF_LIST. CTS_BUF_CELL appears nowhere in them, so the planned
