@@ -331,6 +331,33 @@ devices. The slowest arc of mux2i_1 is S rising with A0 = 1 and A1 = 0
 (Y rising through the p stack of A1 and sb), and of the data arcs A0
 falling.
 
+Balance bench
+-------------
+
+``benches/balance.sp`` drives buf_2 from A with edges of 0.1224 ns (20 to
+80%), the middle slew of the delay tables, rising at 1 ns and falling at 4
+ns, and loads X with 5, 10, 20, 30, 40, 50 and 60 fF in turn, the loads of a
+clock-tree leaf. At each load it measures the rise and the fall from A
+crossing VDD/2 to X crossing VDD/2 and prints ``skew_pct``, their
+difference over the smaller, which the row ``buf2_balance`` of
+``signoff/fidmux.toml`` holds at 10% at every load and corner. The row
+comes with buf_2, in the project's configuration, because the locked
+limits have no row for it. Its figures are in ``doc/cells.rst``: in the
+whole sign-off of 2026-12-20 on commit db405d6 the largest gap was 5.31%
+at tt (60 fF) and 4.57% at ss (5 fF).
+
+Unbalanced buffer
+~~~~~~~~~~~~~~~~~
+
+The fault ``unbalanced_buf`` (``tests/faults/unbalanced_buf.patch``)
+narrows the output p devices of buf_2 from 1.25 to 1.00 um in the schematic
+and the layout, a ratio of p to n like inv_1's, which the finding W2-3 of
+the design review names. ``signoff`` rebuilds the patched cell and runs
+buf2_balance alone. In the run above the fault was caught, with 12 of its
+14 gaps over 10%, from 2.46 to 23.43%. ``signoff sim`` of the balance
+bench on a patched copy gave the same figures by load: at tt the gap grew
+from 2.46% at 5 fF to 23.43% at 60 fF, and at ss from 10.73% to 15.57%.
+
 Select-energy study
 -------------------
 

@@ -1,8 +1,8 @@
 Serializer block
 ================
 
-The wave 1 block is a DDR output serializer built from the library's row
-cells alone, as structural Verilog in ``block/serializer.v``. A word of eight
+The block is a DDR output serializer built from the library's row cells
+alone, as structural Verilog in ``block/serializer.v``. A word of eight
 bits is taken on ``d`` at a rising edge of ``clk`` while ``load`` is high, and
 leaves on ``q`` two bits a clock cycle, ``d[0]`` first. The even bits are
 loaded through mux2i_1 load muxes into one shift chain of four dfp_1, the odd
@@ -11,11 +11,14 @@ the falling edge and the last stage of the second by dfp_1 on the rising edge,
 and an output mux2i_1 whose S is ``clk`` shows the first while ``clk`` is high.
 That is the np- configuration of "How to synthesize DDR multiplexers" (slide
 "Choosing clock polarities"), so each pair leaves first before second. The
-output passes through inv_1 and through einv_1, which is the output enable.
+output passes through inv_4, the output driver, and through einv_1, which is
+the output enable. ``load`` reaches the S pins of the eight load muxes
+through buf_2, the clock-tree buffer of the library, which keeps their
+rise and fall alike.
 
 Every mux2i_1 inverts. A bit loaded into stage k of a chain passes k + 1 muxes
 before it reaches stage 0, so the bits of stages 1 and 3 enter through an
-inv_1 and stage 0 holds every bit inverted. The output mux, inv_1 and einv_1
+inv_1 and stage 0 holds every bit inverted. The output mux, inv_4 and einv_1
 invert it three more times, so each bit leaves with its own polarity. The
 first stage of each chain shifts from the last, so each chain is a ring of
 four inversions, and the word repeats on ``q`` until the next load.
@@ -29,7 +32,7 @@ port        direction  function
 clk         input      clock, 250 MHz; drives the ten flip-flops and the
                        output mux directly
 load        input      takes ``d`` at the rising edge while high; asserted
-                       for one cycle in four
+                       for one cycle in four; buffered by buf_2
 d[7:0]      input      parallel word, ``d[0]`` leaves first
 oe          input      output enable; ``q`` is driven while ``oe`` = 1 and
                        is high impedance otherwise
@@ -44,9 +47,11 @@ stream. ``load`` and ``d`` are set up to the rising edge like any dfp_1 input.
 
 The block is meant for a 250 MHz clock (T = 4 ns). At that period the flow
 reports, with the wires of global routing and an ideal clock, a worst setup
-slack of 1.558 ns and a worst hold slack of 0.278 ns at tt_025C_1v80, and
-1.245 ns and 0.471 ns at ss_100C_1v60. The wave 1 library has no buffer, so
-the flow builds no clock tree and the ``clk`` net is driven by its pin.
+slack of 1.557 ns and a worst hold slack of 0.277 ns at tt_025C_1v80, and
+1.243 ns and 0.469 ns at ss_100C_1v60 (run of 2026-12-20 on commit db405d6).
+The flow builds no clock tree yet, so the ``clk`` net is driven by its pin;
+the clock tree of buf_2 comes with the block built by the flow scripts (row
+``plan:block:orfs``).
 
 Flow
 ----
@@ -101,24 +106,25 @@ leave n-wells closer than their spacing and a wider gap would split the well.
 Results
 -------
 
-Figures of the ``make block`` run of 2026-12-20 on commit e74d010 (log
-``build/log/block.txt``) and of the routed check in ``make test`` of the same
-run.
+Figures of the ``make block`` run of 2026-12-20 on commit db405d6 (log
+``build/log/block.txt``) and of the routed check in the whole sign-off of the
+same commit.
 
 ========================  ================================================
 figure                    value
 ========================  ================================================
-instances                 9 mux2i_1, 9 dfp_1, 1 dfn_1, 5 inv_1, 1 einv_1,
-                          309 tap_1 (22 from tapcell, 287 fill)
+instances                 9 mux2i_1, 9 dfp_1, 1 dfn_1, 4 inv_1, 1 inv_4,
+                          1 buf_2, 1 einv_1, 302 tap_1 (22 from tapcell,
+                          280 fill)
 core area                 848.75 um2
-utilisation               46% before fill (390 um2 of cells and taps)
-wirelength                462 um (met1 133, met2 286, met3 41)
+utilisation               47% before fill (401 um2 of cells and taps)
+wirelength                473 um (met1 145, met2 302, met3 24)
 routing violations        0
 antenna violations        0
 worst tap distance        13.92 um (start of ROW_1)
 routed check              every row cell used as now drawn; DRC in the
                           KLayout deck and in Magic, no violation; LVS,
-                          326 devices match
+                          330 devices match
 ========================  ================================================
 
 Tests

@@ -16,6 +16,9 @@ einv_1      Z = !A while TE = 1, else high impedance     5      7.9920
 mux2i_1     Y = !(S ? A1 : A0), !S made inside           8      12.7872
 dfp_1       Q takes D on the rising edge of CLK          13     20.7792
 dfn_1       Q takes D on the falling edge of CLK_N       13     20.7792
+inv_4       Y = !A                                       5      7.9920
+buf_2       X = A, rise and fall balanced for a clock    5      7.9920
+            tree
 ==========  ===========================================  =====  ===========
 
 Devices
@@ -38,6 +41,9 @@ dfn_1    p 0.65; master and slave pass gates n 0.42, p 0.42; latch
          inverters n 0.65, p 1.00 (master) and n 0.42, p 1.00 (slave);
          each keeper a clocked n 0.42 over n 0.42 and two p 0.42 in
          series; Q inverter n 0.65, p 1.00
+inv_4    four fingers of n 0.65, p 1.00, sources shared
+buf_2    input inverter n 0.42, p 2 x 0.80; output stage n 2 x 0.42,
+         p 2 x 1.25
 =======  ============================================================
 
 Putting the select devices next to Y keeps the inner stack nodes at their
@@ -138,6 +144,65 @@ TE capacitance (fF)                                 2.54         2.52
 A to output, rise / fall    144 / 84     120 / 87   228 / 109    184 / 97
 (ps)
 ==========================  ===========  =========  ===========  ===========
+
+inv_4 and buf_2 against the kit's inv_4 and buf_2, from the Liberty of the
+characterisation of 2026-12-20 on commit 02f1888 (the committed
+``lib/fidmux__tt_025C_1v80.lib``) and the kit's
+``sky130_fd_sc_hd__tt_025C_1v80.lib``. Delays are the slower of rise and
+fall from the input to the output at an input slew of 0.1224 ns and 9.4 fF,
+energies the output's rise_power plus fall_power at the same point, each in
+its own library's convention of internal power:
+
+==========================  ===========  =========  ===========  ===========
+figure                      inv_4        kit inv_4  buf_2        kit buf_2
+==========================  ===========  =========  ===========  ===========
+area (um2)                  7.992        6.256      7.992        5.005
+A capacitance (fF)          9.51         9.00       3.16         1.73
+A to output, rise / fall    85 / 45      83 / 45    140 / 143    144 / 167
+(ps)
+slowest delay (ps)          85           83         143          167
+one output rise and fall,   16.5         15.6       30.8         26.5
+internal (fJ)
+==========================  ===========  =========  ===========  ===========
+
+inv_4 is inv_1 four times over: its four gates share one poly bar with the
+input contact between the two middle gates, the drains are two li1 columns
+joined under the input, and the middle p source reaches its diffusion only
+above the input pin. buf_2 has four gates as well: the input inverter's two
+p fingers, one of which also gates its n device, and the output stage's
+two. The inner node and X each leave their n drains on li1, go round a
+source column that stops short of them and return to their p drains, which
+leaves the middle of the cell free for the two poly contacts.
+
+buf_2 balance
+-------------
+
+buf_2 is the clock-tree buffer, and each clock phase carries one bit, so its
+rise and fall from A to X stay within 10% of each other over the loads of a
+clock-tree leaf, at tt and at ss (row ``buf2_balance`` of
+``signoff/fidmux.toml``, finding W2-3 of the design review). Its output
+stage has pull-up and pull-down of equal strength, p 2.98 times the n, where
+inv_1 has 1.54, and the input inverter takes two p fingers, so that the
+inner node rises as fast as it falls. The figures come from the balance
+bench (``doc/benches.rst``) in the whole sign-off of 2026-12-20 on commit
+db405d6, with input edges of 0.1224 ns:
+
+=========  ===================  =========  ===================  =========
+load (fF)  tt rise / fall (ps)  tt gap %   ss rise / fall (ps)  ss gap %
+=========  ===================  =========  ===================  =========
+5          126.0 / 129.9        3.08       183.9 / 175.8        4.57
+10         142.2 / 144.7        1.76       206.8 / 199.8        3.52
+20         172.4 / 171.8        0.33       248.7 / 244.3        1.84
+30         202.0 / 198.0        2.03       289.3 / 287.6        0.60
+40         231.4 / 223.9        3.36       329.5 / 330.6        0.33
+50         260.8 / 249.7        4.44       369.6 / 373.4        1.05
+60         290.1 / 275.4        5.31       409.6 / 416.2        1.62
+=========  ===================  =========  ===================  =========
+
+The gap is the difference over the smaller delay. The plan's aim of four
+sites is missed (row ``plan:aim:buf2_area``): four sites hold three gates,
+and with one p finger in the input inverter the best sizes tried on the
+schematics kept the two delays only within 11.5%.
 
 Flip-flops
 ----------

@@ -19,13 +19,15 @@ switching energy reachable at 1.8 V.
 | `fidmux__mux2i_1` | Y = !(S ? A1 : A0), !S made inside | 8 | 12.7872 |
 | `fidmux__dfp_1` | Q takes D on the rising edge of CLK | 13 | 20.7792 |
 | `fidmux__dfn_1` | Q takes D on the falling edge of CLK_N | 13 | 20.7792 |
+| `fidmux__inv_4` | Y = !A | 5 | 7.992 |
+| `fidmux__buf_2` | X = A, rise and fall balanced for a clock tree | 5 | 7.992 |
 
 The row template (0.48 x 3.33 um site `fidmux_unit`) is described in
 `doc/template.rst`, the cells and their figures beside the kit's in
 `doc/cells.rst`. Cells of the plan that are not drawn yet are rows of
 `signoff/pending`.
 
-The wave 1 block, a DDR output serializer of these cells placed and routed by
+The serializer block, a DDR output serializer of these cells placed and routed by
 OpenROAD, is described in `doc/block.rst`. The benches that `signoff` runs on
 the extracted cells (`benches/`), the select-energy study (`studies/energy/`)
 and their figures are in `doc/benches.rst`. The clock-polarity study
