@@ -346,6 +346,12 @@ limits have no row for it. Its figures are in ``doc/cells.rst``: in the
 whole sign-off of 2026-12-20 on commit db405d6 the largest gap was 5.31%
 at tt (60 fF) and 4.57% at ss (5 fF).
 
+``tests/balance.test`` runs the deck in ngspice on switched RC stand-ins for
+buf_2 (``tests/cases/balance/``): with 2 kohm up and 1 kohm down each delay
+is within 3% of ln2 RC and the gap within 3 of 100% at every load, the
+mirrored stand-in gives the same gaps, and an output that never rises
+prints no figure.
+
 Unbalanced buffer
 ~~~~~~~~~~~~~~~~~
 
