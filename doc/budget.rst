@@ -3,45 +3,80 @@ CI budget
 
 ``make test`` prints the time of each stage. The table sets the stage times
 of one run of ``.ci/run`` pinned to two cores (``taskset -c 0,1``) on a clean
-clone of commit 52eb398 with an empty HOME, run on 2026-12-20 with the wave 1
-cells tap_1, inv_1, einv_1, mux2i_1, dfp_1 and dfn_1, the wave 1 serializer
+clone of commit 4d5e3e3 with an empty HOME, run on 2026-12-20 with the cells
+tap_1, inv_1, einv_1, mux2i_1, dfp_1, dfn_1, inv_4 and buf_2, the serializer
 block with its antenna check, the clock-polarity and gating studies, the
-glitch bench, the comparison bench and the faults exposed_sel and
-swap_gating, beside the plan's lines for the same stages.
-Nothing else ran on the machine's first two cores at the time.
+glitch, comparison and balance benches and the faults exposed_sel,
+unbalanced_buf and swap_gating, beside the plan's lines for the same stages.
+Nothing else ran on the machine's first two cores at the time, and only a
+few ngspice runs of under a second on the others.
 
 =================================  ==========  ==============  ================
 stage                              plan, 2     run, 2 cores    target
                                    cores
 =================================  ==========  ==============  ================
-installs and clone                 2 min       5 s             ``.ci/run``
-schematics, layouts, LEF           3 min       2 s             ``views``
-extraction                         2 min       5 s             ``extract``
-characterisation, two corners      8 min       416 s           ``characterise``
-block                              8 min       3 s             ``block``
-studies and unit tests             4 min       1 s, 0 s and    ``study``, ``sta``,
-                                               83 s            ``unit``
-signoff, wave 1 set                10 min      35 s            ``signoff-core``
-signoff, whole library             20 min      172 s           ``signoff-all``
-total                              57 min      722 s
+installs and clone                 2 min       4 s             ``.ci/run``
+schematics, layouts, LEF           3 min       4 s             ``views``
+extraction                         2 min       10 s            ``extract``
+characterisation, two corners      8 min       427 s           ``characterise``
+block                              8 min       5 s             ``block``
+studies and unit tests             4 min       1 s, 1 s and    ``study``, ``sta``,
+                                               19 s            ``unit``
+signoff, wave 1 set                10 min      44 s            ``signoff-core``
+signoff, whole library             20 min      164 s           ``signoff-all``
+total                              57 min      679 s
 =================================  ==========  ==============  ================
 
-Characterisation holds the flip-flops' constraint searches (setup, hold and
-pulse width, 8 bisection steps at most). On two cores it took 416 s in the
-run above, 371 s on a340639 and 386 s on fe5331e, under its line, but 496 s
-and 600 s in two earlier runs of 2026-12-20 and 595 s and 570 s in two runs
-of 2026-12-19, over it, with the same runs of the characteriser. An earlier
-record of 268 s for the same stage could not be repeated. The S tables of mux2i_1 now end at 0.651 ns, which took 28 of their
-196 runs a corner away. The stage stands as row
-``plan:budget:characterise`` of ``signoff/pending`` until its work is cut and
-it stays under the line with the wave 2 cells as well.
+Characterisation
+----------------
+
+The stage had stood over its 8-minute line in some runs (496 to 600 s on
+two cores with the six wave 1 cells). Two changes cut its work and leave
+every table as it was:
+
+- Each table is one ngspice process, and each process read the kit's whole
+  combined library, about 6 s, most of it the legacy discrete models (rf,
+  sram, sonos, vpp capacitors) that no fidmux device uses. The deck now
+  takes the corner's section of that library with its parameters and
+  continuous models only, which ngspice reads in about 0.2 s, 44 times for
+  each run of the stage. ``tests/char_ngspice.test`` runs inv_1's arcs both
+  ways and finds the same table, and all 40 tables of the wave 1 cells
+  came out the same at both corners.
+- A setup or hold search, after the first of its kind, starts from the
+  answers at the neighbouring slews with a sixteenth of the step, doubling
+  it at each probe, on the grid of the fixed-start search. A setup or hold
+  table of dfp_1 takes 150 transients instead of 199 and 198, and every setup,
+  hold and width table of dfp_1 and dfn_1 came out the same at both
+  corners.
+
+make also starts the flip-flops' constraint searches first, since they are
+the longest runs. On two cores the wave 1 cells took 529 s before these
+changes (commit ecf1620) and 413 s with the first one applied to it, in
+two runs of 2026-12-20 while other runs used some of the other cores. With inv_4, buf_2 and both changes the stage took 427 s in
+the run above. The flip-flops' constraint searches and clock tables are
+still most of it: each transient of a flip-flop first stores its state in
+a preload of 1.2 ns (searches) or 2 ns (tables), which is a quarter of the
+simulated time of dfp_1's hold and width searches and 38% of its setup
+search.
+
+The unit tests took 105 s on eight cores before the first change, and 19 s
+on two cores after it, because the characteriser's tests start ngspice many
+times.
+
+Other stages
+------------
 
 The block stage is one OpenROAD run of about 3 s, the antenna and tap
-readers, and the KLayout merge of the GDS. The whole-library sign-off holds
-the glitch bench at both corners, about 50 s each on one core, the comparison
-bench, about 6 s a corner, and the fault ``exposed_sel``, which rebuilds
-mux2i_1 and runs the glitch bench again. The clock-polarity study is one
-Icarus run of about 1 s, and the gating study one OpenSTA run of under a
-second. Its fault ``swap_gating`` runs ``make sta`` on a copy of the project
-with and without the patch during the whole-library sign-off. The select-energy study (``make energy-study``,
+readers, and the KLayout merge of the GDS. The wave 1 set's sign-off runs
+the drawn and models checks that judge cells one by one; the checks
+liberty and routed read the whole Liberty and the block, which hold inv_4
+and buf_2 as well, and run in the whole-library sign-off only (row
+``plan:flow:core_pass``). The whole-library sign-off holds the glitch bench
+at both corners, about 50 s each on one core, the comparison and balance
+benches, a few seconds a corner each, and the faults ``exposed_sel`` and
+``unbalanced_buf``, which rebuild mux2i_1 and buf_2 and run their benches
+again. The clock-polarity study is one Icarus run of about 1 s, and the
+gating study one OpenSTA run of under a second. Its fault ``swap_gating``
+runs ``make sta`` on a copy of the project with and without the patch during
+the whole-library sign-off. The select-energy study (``make energy-study``,
 about 4.5 minutes on two cores) is not part of ``make test``.
