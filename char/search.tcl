@@ -33,28 +33,30 @@ proc char::verdict {run reference level vdd} {
 # The least value (ns) at which probe passes, where probe is a command that takes the
 # value and says 1 or 0. From the fixed start the search moves step at a time. From a
 # seed, a guess on the grid of the bisection's last step, it moves a fine step at first
-# and doubles it at each probe; every probe stays on that grid, so where the outcome
-# turns once, both searches end on the same value.
+# and doubles it at each probe up to the fixed step, so that the bisection still
+# converges; every probe stays on that grid, so where the outcome turns once, both
+# searches end on the same value.
 proc char::search {probe start what {seeded 0}} {
     variable search
-    set step [dict get $search step]
+    set most [dict get $search step]
+    set step $most
     set probes [dict get $search probes]
     set grow 1
     if {$seeded} {
         set step [expr {$step / [dict get $search fine]}]
         set grow 2
     }
-    set steps [expr {$seeded ? "steps from $step ns, doubling," : "steps of $step ns"}]
+    set stepping [expr {$seeded ? "steps from $step ns, doubling," : "steps of $step ns"}]
     if {[{*}$probe $start]} {
         set passing $start
         set failing [expr {$start - $step}]
         set taken 1
         while {[{*}$probe $failing]} {
             if {[incr taken] > $probes} {
-                error "$what still passes at [format %.6g $failing] ns, $probes $steps below its start"
+                error "$what still passes at [format %.6g $failing] ns, $probes $stepping below its start"
             }
             set passing $failing
-            set step [expr {$step * $grow}]
+            set step [expr {min($step * $grow, $most)}]
             set failing [expr {$failing - $step}]
         }
     } else {
@@ -63,10 +65,10 @@ proc char::search {probe start what {seeded 0}} {
         set taken 1
         while {![{*}$probe $passing]} {
             if {[incr taken] > $probes} {
-                error "$what still fails at [format %.6g $passing] ns, $probes $steps above its start"
+                error "$what still fails at [format %.6g $passing] ns, $probes $stepping above its start"
             }
             set failing $passing
-            set step [expr {$step * $grow}]
+            set step [expr {min($step * $grow, $most)}]
             set passing [expr {$passing + $step}]
         }
     }

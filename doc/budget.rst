@@ -44,10 +44,10 @@ every table as it was:
   came out the same at both corners.
 - A setup or hold search, after the first of its kind, starts from the
   answers at the neighbouring slews with a sixteenth of the step, doubling
-  it at each probe, on the grid of the fixed-start search. A setup or hold
-  table of dfp_1 takes 150 transients instead of 199 and 198, and every setup,
-  hold and width table of dfp_1 and dfn_1 came out the same at both
-  corners.
+  it at each probe up to the whole step, on the grid of the fixed-start
+  search. A setup or hold table of dfp_1 takes 150 transients instead of
+  199 and 198, and every setup, hold and width table of dfp_1 and dfn_1
+  came out the same at both corners.
 
 make also starts the flip-flops' constraint searches first, since they are
 the longest runs. On two cores the wave 1 cells took 529 s before these

@@ -84,7 +84,17 @@ test search-7 {a seed far from the edge doubles its step each probe} -body {
 
 test search-8 {a seeded search that never turns fails} -body {
     char::search {known 10} 0 "setup D rise" 1
-} -returnCodes error -result {setup D rise still fails at 1.96875 ns, 6 steps from 0.03125 ns, doubling, above its start}
+} -returnCodes error -result {setup D rise still fails at 1.46875 ns, 6 steps from 0.03125 ns, doubling, above its start}
+
+test search-9 {the step stops doubling at 0.5 ns, so an edge at the last probe still converges} -body {
+    set probed {}
+    set found [char::search {known 1.4} 0 "setup" 1]
+    list [expr {$found >= 1.4 && $found - 1.4 <= $tolerance}] [lrange $probed 0 7]
+} -result {1 {0 0.03125 0.09375 0.21875 0.46875 0.96875 1.46875 1.21875}}
+
+test search-10 {an edge just past the last probe fails} -body {
+    char::search {known 1.47} 0 "setup D rise" 1
+} -returnCodes error -result {setup D rise still fails at 1.46875 ns, 6 steps from 0.03125 ns, doubling, above its start}
 
 test seed-1 {the corner is taken from the two neighbours at lower slews} -body {
     char::seed {{0 0} 0.1 {0 1} 0.15 {1 0} 0.08} 1 1
