@@ -3,7 +3,7 @@ ifeq ($(filter -j%,$(MAKEFLAGS)),)
 MAKEFLAGS += -j$(shell nproc)
 endif
 
-CELLS := tap_1 inv_1 einv_1 mux2i_1 dfp_1 dfn_1 inv_4 buf_2
+CELLS := tap_1 inv_1 einv_1 mux2i_1 dfp_1 dfn_1 inv_4 buf_2 mux2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/fidmux.toml
@@ -104,7 +104,7 @@ ENERGY_LOGS := build/signoff/fidmux.sim.energy/spec/energy
 
 energy-study: views
 	signoff sim $(CONFIG) energy --schematic --corner $(subst $(eval) ,$(comma),$(CORNERS))
-	tclsh studies/energy/energy.tcl signoff/fidmux.limits.toml cells/mux2i_1/mux2i_1.tcl \
+	tclsh studies/energy/energy.tcl signoff/fidmux.limits.toml tech/mux.tcl \
 		$(CORNERS:%=$(ENERGY_LOGS)/%/run.log) > build/energy_study.csv
 	mv build/energy_study.csv doc/energy_study.csv
 	gnuplot studies/energy/energy.gp

@@ -6,15 +6,13 @@ module serializer (clk, load, oe, d, q);
     output q;
 
     wire [3:0] a_q, a_d, b_q, b_d;
-    wire d2_n, d3_n, d6_n, d7_n;
+    wire d2_n, d6_n;
     wire first_n, second_n, serial, serial_n;
     wire load_b;
 
-    // every mux2i_1 inverts, so stages 1 and 3 take their bit inverted and stage 0 holds every bit inverted
+    // chain a inverts at every stage, so its stages 1 and 3 take their bit inverted
     fidmux__inv_1 in_a1 (.A(d[2]), .Y(d2_n));
-    fidmux__inv_1 in_b1 (.A(d[3]), .Y(d3_n));
     fidmux__inv_1 in_a3 (.A(d[6]), .Y(d6_n));
-    fidmux__inv_1 in_b3 (.A(d[7]), .Y(d7_n));
 
     // load feeds eight S pins through the clock-tree buffer
     fidmux__buf_2 load_buf (.A(load), .X(load_b));
@@ -29,11 +27,11 @@ module serializer (clk, load, oe, d, q);
     fidmux__dfp_1 shift_a2 (.D(a_d[2]), .CLK(clk), .Q(a_q[2]));
     fidmux__dfp_1 shift_a3 (.D(a_d[3]), .CLK(clk), .Q(a_q[3]));
 
-    // chain b: odd bits, the second of each pair
+    // chain b: odd bits, the second of each pair, inverted at stage 0 only
     fidmux__mux2i_1 load_b0 (.A0(b_q[1]), .A1(d[1]), .S(load_b), .Y(b_d[0]));
-    fidmux__mux2i_1 load_b1 (.A0(b_q[2]), .A1(d3_n), .S(load_b), .Y(b_d[1]));
-    fidmux__mux2i_1 load_b2 (.A0(b_q[3]), .A1(d[5]), .S(load_b), .Y(b_d[2]));
-    fidmux__mux2i_1 load_b3 (.A0(b_q[0]), .A1(d7_n), .S(load_b), .Y(b_d[3]));
+    fidmux__mux2_1 load_b1 (.A0(b_q[2]), .A1(d[3]), .S(load_b), .X(b_d[1]));
+    fidmux__mux2_1 load_b2 (.A0(b_q[3]), .A1(d[5]), .S(load_b), .X(b_d[2]));
+    fidmux__mux2_1 load_b3 (.A0(b_q[0]), .A1(d[7]), .S(load_b), .X(b_d[3]));
     fidmux__dfp_1 shift_b0 (.D(b_d[0]), .CLK(clk), .Q(b_q[0]));
     fidmux__dfp_1 shift_b1 (.D(b_d[1]), .CLK(clk), .Q(b_q[1]));
     fidmux__dfp_1 shift_b2 (.D(b_d[2]), .CLK(clk), .Q(b_q[2]));

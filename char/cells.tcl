@@ -51,6 +51,10 @@ namespace eval char {
             inputs A outputs X supplies {VGND VNB VPB VPWR} footprint buf
             function {X A}
         }
+        mux2_1 {
+            inputs {A0 A1 S} outputs X supplies {VGND VNB VPB VPWR} footprint mux2
+            function {X (A0&!S)|(A1&S)}
+        }
     }
 }
 

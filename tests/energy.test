@@ -153,7 +153,7 @@ test limit-3 {a row with a min and no max fails} -body {
 } -returnCodes error -result {row glitch_seen has no max}
 
 test widths-1 {the widths are read from the cell's layout script} -body {
-    energy::widths [post::read [file join $root cells mux2i_1 mux2i_1.tcl]]
+    energy::widths [post::read [file join $root tech mux.tcl]]
 } -result {inverter_n 0.42 inverter_p 0.42 select_n 0.42 select_p 0.74}
 
 test widths-2 {a layout that sets no select_p fails} -body {
@@ -161,12 +161,12 @@ test widths-2 {a layout that sets no select_p fails} -body {
 } -returnCodes error -result {the cell's layout sets no select_p}
 
 test input-1 {a missing log fails} -body {
-    post [file join $root signoff fidmux.limits.toml] [file join $root cells mux2i_1 mux2i_1.tcl] \
+    post [file join $root signoff fidmux.limits.toml] [file join $root tech mux.tcl] \
         [write tt.log [log {8 100 100 2}]] [file join $root build tests energy none.log]
 } -result [list 1 "energy: no log [file join $root build tests energy none.log]"]
 
 test input-15 {a missing limits file is named as such} -body {
-    post [file join $root build tests energy none.toml] [file join $root cells mux2i_1 mux2i_1.tcl] \
+    post [file join $root build tests energy none.toml] [file join $root tech mux.tcl] \
         [write tt.log [log {8 100 100 2}]] [write ss.log [log {8 100 100 2}]]
 } -result [list 1 "energy: no limits file [file join $root build tests energy none.toml]"]
 
@@ -234,7 +234,7 @@ test input-11 {corners that ran a point at other sizes fail} -body {
 test script-1 {the script prints where the table came from, the table and its chosen point} -body {
     set typical [write tt.log [log {9 100 100 2} {8 110 120 3 {10 100 100} {0.42 0.42 0.5 0.84}}]]
     set slow [write ss.log [log {9 100 100 2} {8 120 125 3.5 {10 100 100} {0.42 0.42 0.5 0.84}}]]
-    lassign [post [file join $root signoff fidmux.limits.toml] [file join $root cells mux2i_1 mux2i_1.tcl] $typical $slow] status output
+    lassign [post [file join $root signoff fidmux.limits.toml] [file join $root tech mux.tcl] $typical $slow] status output
     set lines [split $output \n]
     list $status [lrange $lines 0 2] [lindex $lines 4]
 } -result [list 0 [list \

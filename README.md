@@ -21,6 +21,7 @@ switching energy reachable at 1.8 V.
 | `fidmux__dfn_1` | Q takes D on the falling edge of CLK_N | 13 | 20.7792 |
 | `fidmux__inv_4` | Y = !A | 5 | 7.992 |
 | `fidmux__buf_2` | X = A, rise and fall balanced for a clock tree | 5 | 7.992 |
+| `fidmux__mux2_1` | X = S ? A1 : A0, !S made inside | 9 | 14.3856 |
 
 The row template (0.48 x 3.33 um site `fidmux_unit`) is described in
 `doc/template.rst`, the cells and their figures beside the kit's in
