@@ -1,4 +1,4 @@
-* mux2i_1 beside the kit's mux2i_1 and the a22oi mux, same edges, 10 fF loads
+* mux2i_1 and mux2_1 beside the kit's and the a22oi mux, same edges, 10 fF loads
 
 .include compare.drive
 
@@ -23,8 +23,21 @@ xai s_aoi 0 0 vpwr_aoi vpwr_aoi sb_aoi sky130_fd_sc_hd__inv_1
 xa s_aoi a1 sb_aoi a0_aoi 0 0 vpwr_aoi vpwr_aoi y_aoi sky130_fd_sc_hd__a22oi_1
 ca y_aoi 0 10f
 
+* the non-inverting pair, mux2_1 against the kit's mux2_1
+vp_mux2 vpwr vpwr_mux2 0
+vs_mux2 s s_mux2 0
+va0_mux2 a0 a0_mux2 0
+xm a0_mux2 a1 s_mux2 0 0 vpwr_mux2 vpwr_mux2 y_mux2 fidmux__mux2_1
+cm y_mux2 0 10f
+
+vp_kit_mux2 vpwr vpwr_kit_mux2 0
+vs_kit_mux2 s s_kit_mux2 0
+va0_kit_mux2 a0 a0_kit_mux2 0
+xkm a0_kit_mux2 a1 s_kit_mux2 0 0 vpwr_kit_mux2 vpwr_kit_mux2 y_kit_mux2 sky130_fd_sc_hd__mux2_1
+ckm y_kit_mux2 0 10f
+
 .control
-set circuits = ( fidmux kit aoi )
+set circuits = ( fidmux kit aoi mux2 kit_mux2 )
 .include compare.run
 .endc
 

@@ -4,8 +4,13 @@ namespace eval compare {
     variable phases {same0 same1 diff01 diff10 data0 data1}
     # phases in which the output switches, and so has delays
     variable switching {diff01 diff10 data0 data1}
-    # the kit's mux2i_1 is the reference of every ratio
-    variable circuits {fidmux kit aoi}
+    variable circuits {fidmux kit aoi mux2 kit_mux2}
+    # prefix of each ratio's name, its circuit and the kit's cell it is held to
+    variable ratios {
+        "" fidmux kit
+        aoi_ aoi kit
+        mux2_ mux2 kit_mux2
+    }
 }
 
 # circuit -> phase -> fields of an ngspice log
@@ -98,12 +103,20 @@ proc compare::circuit {measured} {
     return $figures
 }
 
-proc compare::figures {found} {
+proc compare::present {found} {
     variable circuits
     foreach circuit $circuits {
         if {![dict exists $found $circuit]} {
             error "the log has no circuit $circuit"
         }
+    }
+}
+
+proc compare::figures {found} {
+    variable circuits
+    variable ratios
+    compare::present $found
+    foreach circuit $circuits {
         set figures($circuit) [compare::circuit [dict get $found $circuit]]
     }
     set result {}
@@ -113,8 +126,9 @@ proc compare::figures {found} {
         }
     }
     foreach name {energy_s delay_s delay_a} {
-        lappend result ${name}_ratio [expr {double([dict get $figures(fidmux) $name]) / [dict get $figures(kit) $name]}]
-        lappend result aoi_${name}_ratio [expr {double([dict get $figures(aoi) $name]) / [dict get $figures(kit) $name]}]
+        foreach {prefix circuit reference} $ratios {
+            lappend result $prefix${name}_ratio [expr {double([dict get $figures($circuit) $name]) / [dict get $figures($reference) $name]}]
+        }
     }
     return $result
 }
@@ -123,6 +137,7 @@ proc compare::figures {found} {
 proc compare::table {found} {
     variable circuits
     variable phases
+    compare::present $found
     set lines [list circuit,phase,energy,charge,transition,rise,fall]
     foreach circuit $circuits {
         foreach phase $phases {

@@ -84,6 +84,12 @@ proc figures {path} {
 set charge [expr {10.0 * 1.8}]
 set energy [expr {10.0 * 1.8 ** 2}]
 
+# output edge of each arc, rising fast and falling slow
+set arcs {
+    follower {diff01 {rise fast fall slow} diff10 {rise slow fall fast} data0 {rise fast fall slow} data1 {rise fast fall slow}}
+    inverter {diff01 {rise slow fall fast} diff10 {rise fast fall slow} data0 {rise slow fall fast} data1 {rise slow fall fast}}
+}
+
 test measure-1 {a bare 10 fF reads C V^2 / 2 a transition and C V of charge, on S and on A0} -body {
     set found {}
     foreach phase {same0 data1} {
@@ -114,6 +120,20 @@ test measure-4 {each edge of the input is timed to its own output edge, 100 ps r
         [near [figure cap data0 rise] $fast 0.02] [near [figure cap data0 fall] $slow 0.02]
 } -result {1 1 1 1 1 1}
 
+test measure-6 {every arc of a following and of an inverting mux ends on its own output edge} -body {
+    set fast [delay 100.0]
+    set slow [delay 200.0]
+    set found {}
+    foreach circuit {follower inverter} {
+        foreach phase {diff01 diff10 data0 data1} {
+            foreach edge {rise fall} {
+                lappend found [near [figure $circuit $phase $edge] [set [dict get $::arcs $circuit $phase $edge]] 0.02]
+            }
+        }
+    }
+    set found
+} -result [lrepeat 16 1]
+
 test measure-5 {the same input does draw C V while it falls, outside the counted window} -body {
     measured
     if {![regexp -line {^falling edge charge (\S+)$} $::output -> fell]} {
@@ -133,6 +153,13 @@ test figures-1 {the slowest arc sets delay_s and delay_a, a rise in the first ph
         [dict get $fall fidmux_delay_s_ps] [dict get $fall fidmux_delay_a_ps] [expr {$rise eq $fall}]
 } -result {120 72 120 72 1}
 
+test figures-14 {the slowest arc of mux2_1 sets its delays in either order} -body {
+    set rise [figures $cases/slowest_rise.log]
+    set fall [figures $cases/slowest_fall.log]
+    list [dict get $rise mux2_delay_s_ps] [dict get $rise mux2_delay_a_ps] \
+        [dict get $fall mux2_delay_s_ps] [dict get $fall mux2_delay_a_ps]
+} -result {255 180 255 180}
+
 test figures-2 {fidmux at half the kit's energy gives an energy ratio of 0.5} -body {
     set found [figures $cases/ratios.log]
     list [dict get $found energy_s_ratio] [dict get $found aoi_energy_s_ratio]
@@ -144,6 +171,13 @@ test figures-3 {fidmux slower than the kit gives delay ratios above 1} -body {
         dict get $found $name
     }
 } -result [list [expr {120.0 / 80}] [expr {72.0 / 48}] [expr {100.0 / 80}] [expr {60.0 / 48}]]
+
+test figures-15 {mux2_1 is held to the kit's mux2_1, at a quarter of its select energy and 1.25 of its delays} -body {
+    set found [figures $cases/ratios.log]
+    lmap name {mux2_energy_s_fj kit_mux2_energy_s_fj mux2_energy_s_ratio mux2_delay_s_ratio mux2_delay_a_ratio} {
+        dict get $found $name
+    }
+} -result {4.25 17 0.25 1.25 1.25}
 
 test figures-4 {a measure that finds no point fails the run instead of printing a figure} -body {
     post $cases/no_point.log
@@ -163,7 +197,7 @@ test figures-7 {a log that the deck did not finish fails} -body {
 
 test figures-8 {a line missing from the log fails} -body {
     post $cases/lost_line.log
-} -result {1 {compare: the deck measured 18 phases but the log has 17}}
+} -result {1 {compare: the deck measured 30 phases but the log has 29}}
 
 test figures-9 {a circuit without one of its phases fails} -body {
     post $cases/lost_phase.log
@@ -172,6 +206,14 @@ test figures-9 {a circuit without one of its phases fails} -body {
 test figures-10 {a log without the kit, the reference of every ratio, fails} -body {
     post $cases/no_kit.log
 } -result {1 {compare: the log has no circuit kit}}
+
+test figures-16 {a log of the deck without mux2_1 fails} -body {
+    post $cases/no_mux2.log
+} -result {1 {compare: the log has no circuit mux2}}
+
+test figures-17 {a log without the kit's mux2_1, the reference of the mux2 ratios, fails} -body {
+    post $cases/no_kit_mux2.log
+} -result {1 {compare: the log has no circuit kit_mux2}}
 
 test figures-11 {a phase measured twice fails} -body {
     post $cases/twice.log
@@ -200,7 +242,12 @@ test figures-12 {a missing log fails} -body {
 test table-1 {the table gives a line for each circuit and phase, with arcs in the switching phases only} -body {
     lassign [post table $cases/ratios.log] status output
     set lines [split $output \n]
-    list $status [llength $lines] [lindex $lines 0] [lsearch -inline $lines kit,same0,*] [lsearch -inline $lines kit,diff10,*]
-} -result {0 19 circuit,phase,energy,charge,transition,rise,fall kit,same0,12.000,4.000,9.600,, kit,diff10,28.000,5.000,18.500,80.000,50.000}
+    list $status [llength $lines] [lindex $lines 0] [lsearch -inline $lines kit,same0,*] [lsearch -inline $lines kit,diff10,*] \
+        [lsearch -inline $lines kit_mux2,diff01,*]
+} -result {0 31 circuit,phase,energy,charge,transition,rise,fall kit,same0,12.000,4.000,9.600,, kit,diff10,28.000,5.000,18.500,80.000,50.000 kit_mux2,diff01,39.000,5.000,24.000,150.000,204.000}
+
+test table-2 {the table of a log without mux2_1 fails} -body {
+    post table $cases/no_mux2.log
+} -result {1 {compare: the log has no circuit mux2}}
 
 cleanupTests

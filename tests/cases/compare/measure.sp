@@ -43,8 +43,32 @@ is_falling s_falling 0 pwl(0 0 3.2n 0 3.25n 360u 3.3n 0 8.2n 0 8.25n 360u 8.3n 0
 ia_falling a0_falling 0 pwl(0 0 23.2n 0 23.25n 360u 23.3n 0 28.2n 0 28.25n 360u 28.3n 0)
 xp_falling s a0 y_falling probe
 
+* a mux that follows the selected input (sense 1) or its complement (sense -1)
+* into the same RC, which moves linearly while one input ramps
+.subckt mux s a0 a1 y sense=1
+bx x 0 v = {vdd} / 2 + {sense} * (v(a0) + (v(a1) - v(a0)) * v(s) / {vdd} - {vdd} / 2)
+brc x y i = (v(x) - v(y)) / (v(x) > v(y) ? 10k : 20k)
+crc y 0 10f
+.ends
+
+vp_follower vpwr vpwr_follower 0
+rp_follower vpwr_follower 0 1t
+vs_follower s s_follower 0
+rs_follower s_follower 0 1t
+va0_follower a0 a0_follower 0
+ra_follower a0_follower 0 1t
+xm_follower s_follower a0_follower a1 y_follower mux sense=1
+
+vp_inverter vpwr vpwr_inverter 0
+rp_inverter vpwr_inverter 0 1t
+vs_inverter s s_inverter 0
+rs_inverter s_inverter 0 1t
+va0_inverter a0 a0_inverter 0
+ra_inverter a0_inverter 0 1t
+xm_inverter s_inverter a0_inverter a1 y_inverter mux sense=-1
+
 .control
-set circuits = ( cap switched falling )
+set circuits = ( cap switched falling follower inverter )
 .include compare.run
 
 * the falling circuit draws C V on the edge that the charge leaves out
