@@ -16,9 +16,10 @@ set multiplot layout 1,2
 do for [corner in "tt_025C_1v80 ss_100C_1v60"] {
     set title corner
     file = sprintf("doc/glitch_%s.csv", corner)
-    plot file using 2:(fast(6)) with linespoints title "fidmux mux2i_1", \
-        file using 2:(fast(8)) with linespoints title "kit mux2i_1", \
-        file using 2:(fast(7)) with linespoints title "a22oi mux", \
-        file using 2:(fast(9)) with linespoints title "undriven node"
+    plot file using 3:(fast(8)) with linespoints title "fidmux mux2i_1", \
+        file using 3:(fast(11)) with linespoints title "fidmux mux2_1", \
+        file using 3:(fast(10)) with linespoints title "kit mux2i_1", \
+        file using 3:(fast(9)) with linespoints title "a22oi mux", \
+        file using 3:(fast(12)) with linespoints title "undriven node"
 }
 unset multiplot

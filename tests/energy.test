@@ -247,14 +247,15 @@ test script-2 {a script run without its four paths fails} -body {
     post [file join $root signoff fidmux.limits.toml]
 } -result {1 {energy: usage: tclsh studies/energy/energy.tcl LIMITS CELL_TCL TT_LOG SS_LOG}}
 
-test deck-1 {the study's slowest-edge lanes use the glitch bench's slow S ramp} -body {
-    set ramps [lmap path [list [file join $root benches glitch.sp] [file join $root studies energy energy.sp]] {
-        if {![regexp {let ramp = ([0-9.]+)n / 0\.6} [post::read $path file] -> ramp]} {
-            error "$path has no slow ramp"
-        }
-        set ramp
-    }]
-    expr {[lindex $ramps 0] == [lindex $ramps 1]}
-} -result 1
+test deck-1 {the study's slowest-edge lanes use the glitch bench's slow S ramp of mux2i_1} -body {
+    source [file join $root benches glitch.tcl]
+    if {![regexp {\nforeach slow 0 ([0-9. ]+)\n} [post::read [file join $root benches glitch.sp] file] -> slews]} {
+        error "benches/glitch.sp has no slow ramps"
+    }
+    if {![regexp {let ramp = ([0-9.]+)n / 0\.6} [post::read [file join $root studies energy energy.sp] file] -> ramp]} {
+        error "studies/energy/energy.sp has no slow ramp"
+    }
+    list [expr {[lsearch -exact -real $slews $ramp] >= 0}] [expr {$ramp == [glitch::limit mux2i_1]}]
+} -result {1 1}
 
 cleanupTests
