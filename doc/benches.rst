@@ -12,13 +12,14 @@ Glitch bench
 
 ``benches/glitch.sp`` holds A0 = A1 while S moves, and a second source gives
 the complement of S delayed from S by a skew. The complement feeds every
-circuit that has such an input. mux2i_1 makes its own, so it sees only S.
-Every output drives 10 fF.
+circuit that has such an input. mux2i_1 and mux2_1 make their own, so they
+see only S. Every output drives 10 fF.
 
 =====================================  ======================================
 circuit                                role
 =====================================  ======================================
 fidmux__mux2i_1                        device under test
+fidmux__mux2_1                         device under test
 sky130_fd_sc_hd__a22oi_1, S and the    AOI22 mux, which must show its glitch
 skewed complement on A1 and B1
 sky130_fd_sc_hd__mux2i_1               the kit's mux, for comparison
@@ -28,8 +29,9 @@ sky130_fd_sc_hd__mux2i_1               the kit's mux, for comparison
 
 Each circuit is placed twice. The plain copy has no neighbour. The coupled
 copy has 3 fF to a neighbour wire that moves toward the wrong rail with a
-100 ps edge. A lane is one transient with one skew, one S edge and one data
-level, and the bench runs 144 lanes.
+100 ps edge. mux2_1 does not invert, so its coupled copy has a neighbour of
+its own that moves the other way at the same time. A lane is one transient
+with one skew, one S edge and one data level, and the bench runs 244 lanes.
 
 ================  ==========================================================
 lanes             setting
@@ -37,12 +39,21 @@ lanes             setting
 fast S edge       skews of -0.5, -0.2, -0.1, 0, 0.05, 0.1, 0.2, 0.5, 1,
                   1.5 and 2 ns, S with a 100 ps ramp, the neighbour's edge
                   0.25 ns after S crosses VDD/2 (44 lanes)
-slowest S edge    skew 0, S at 0.651 ns (20 to 80%), the max_transition of
-                  pin S, the neighbour's edge moved from half a ramp before
-                  S starts to the end of the ramp in 25 steps (100 lanes)
+slow S edge       skew 0, S at 0.651 ns (20 to 80%), the max_transition of
+                  pin S of mux2i_1, the neighbour's edge moved from half a
+                  ramp before S starts to the end of the ramp in 25 steps
+                  (100 lanes)
+longest S edge    as the slow S edge, with S at 1.5 ns, the longest slew of
+                  the grid and the max_transition of pin S of mux2_1 (100
+                  lanes)
 ================  ==========================================================
 
-Both kinds of lane run with S rising and falling, and with A0 = A1 = 1 and
+In the lanes of the longest S edge, S starts at 2 ns instead of 1 ns and the
+lane ends at 6 ns instead of 5 ns, so that the earliest neighbour edge still
+follows the rail reading and the held offset of the latest one is read
+within the lane.
+
+Every kind of lane runs with S rising and falling, and with A0 = A1 = 1 and
 A0 = A1 = 0.
 
 Measures
@@ -56,7 +67,7 @@ figures are in % of VDD.
 measure      definition
 ===========  ===============================================================
 excursion    the largest move toward the other rail from 0.3 ns to the end
-             of the lane (5 ns)
+             of the lane
 held         the distance from the rail 1 ns after the neighbour crosses
              VDD/2
 ===========  ===============================================================
@@ -64,34 +75,54 @@ held         the distance from the rail 1 ns after the neighbour crosses
 A lane in which a measure finds no point (the neighbour never switches)
 prints no figures, and ``benches/glitch.tcl``, which ``signoff`` runs after
 the deck, then fails, so no row is judged on a missing value. It takes the
-worst lane of each figure:
+worst lane of each figure. A cell is judged only in the lanes whose S edge
+is within the max_transition of its pin S, which the script takes from
+``char/cells.tcl`` as the Liberty writer does: mux2i_1 and the kit's
+mux2i_1 up to 0.651 ns, mux2_1 up to 1.5 ns. A log without the lanes at
+one of these limits fails.
 
-=======================  =========================================  =========
+=======================  =========================================  ================
 figure                   worst lane of                              row
-=======================  =========================================  =========
-glitch.fidmux_pct        plain excursion of mux2i_1, every lane     glitch
+=======================  =========================================  ================
+glitch.fidmux_pct        plain excursion of mux2i_1                 glitch
 glitch.aoi_pct           plain excursion of the a22oi mux, skews    glitch_seen
                          of 0.2 ns and more
-glitch.fidmux_held_pct   held offset of mux2i_1, every lane         glitch_held
-glitch.float_held_pct    held offset of the undriven node (least)   float_seen
+glitch.fidmux_held_pct   held offset of mux2i_1                     glitch_held
+glitch.float_held_pct    held offset of the undriven node (least),  float_seen
+                         every lane
 glitch.fidmux_peak_pct   coupled excursion of mux2i_1               glitch_peak
+glitch.mux2_pct          plain excursion of mux2_1                  mux2_glitch
+glitch.mux2_held_pct     held offset of mux2_1                      mux2_glitch_held
+mux2_peak_pct            coupled excursion of mux2_1                printed
 kit_pct, kit_held_pct,   the kit's mux2i_1                          printed
 kit_peak_pct
-fidmux_slow_held_pct,    held offsets of the slowest S edge lanes   printed
-kit_slow_held_pct
-=======================  =========================================  =========
+fidmux_slow_held_pct,    held offsets of the lanes at the S limit   printed
+kit_slow_held_pct,       of each cell
+mux2_slow_held_pct
+=======================  =========================================  ================
+
+The rows mux2_glitch and mux2_glitch_held come with mux2_1, in the
+project's configuration, because the locked limits have no row for it. They
+hold mux2_1 to the limits of glitch and glitch_held.
 
 ``tests/glitch.test`` checks the measures against hand figures: an
 undriven 10 fF node with 3 fF to the neighbour holds VDD x 3 / 13 within 5%,
 and a 0.3 V pulse toward the wrong rail reads 0.3 V over VDD within 2% from
-either rail, while the same pulse toward the right rail reads zero.
+either rail, while the same pulse toward the right rail reads zero. The post
+script is tested on logs (``tests/cases/glitch/``) for the worst lane and
+the worst row of the table in either order of the lanes, for lanes just past
+the S limit of each cell, which must change no figure, and for logs that are
+garbled, cut short, missing a lane or missing the lanes at a limit. The
+slow S edges of the deck must be the limits that the Liberty states.
 
 Results
 ~~~~~~~
 
 The figures come from the whole sign-off run (``signoff run
-signoff/fidmux.toml -D set=all``) of 2026-12-20 on commit e74d010, which
-ended SIGNOFF OPEN.
+signoff/fidmux.toml -D set=all``) of ``.ci/run`` on a clean clone of commit
+884cf05 on 2026-12-20, which ended SIGNOFF OPEN. Every figure of mux2i_1,
+the kit's mux2i_1, the a22oi mux and the undriven node is the same to the
+printed digits as in the earlier run on commit e74d010.
 
 ========================  ======  ======  =================
 figure                    tt      ss      row
@@ -101,13 +132,18 @@ glitch.aoi_pct            103     103.3   at least 50
 glitch.fidmux_held_pct    2.39    3.53    at most 5
 glitch.float_held_pct     23.08   23.08   at least 10
 glitch.fidmux_peak_pct    21.78   21.88   printed
+glitch.mux2_pct           0.16    0.25    at most 10
+glitch.mux2_held_pct      0.14    0.18    at most 5
+mux2_peak_pct             10.88   12.84   printed
 kit_pct                   1.29    1.18    printed
 kit_held_pct              1.11    1.99    printed
 kit_peak_pct              15.80   15.49   printed
 ========================  ======  ======  =================
 
-The held offset of mux2i_1 is largest in the slowest S edge lanes, with S
+The held offset of mux2i_1 is largest in the slow S edge lanes, with S
 rising, A0 = A1 = 0 and the neighbour falling just before S starts to move.
+That of mux2_1 is largest in the same lanes with S falling, A0 = A1 = 1 and
+its own neighbour falling just before S starts to move.
 The peak gates nothing. Before any driver can act, the neighbour's 3 fF
 shares its step with about 14 fF at the output of a driven mux and of a
 floating one alike, so both reach nearly the same peak and only the held
@@ -124,65 +160,74 @@ run's logs.
 
 At tt_025C_1v80:
 
-======  ========  =======  ======  ========  =======  ======  =========
-skew    plain                      held
-(ns)    mux2i_1   a22oi    kit     mux2i_1   a22oi    kit     undriven
-======  ========  =======  ======  ========  =======  ======  =========
--0.5    3.17      91.2     0.84    0.05      0.01     0.04    23.1
--0.2    3.17      40.1     0.84    0.05      0.01     0.04    23.1
--0.1    3.17      14.9     0.84    0.05      0.01     0.04    23.1
-0       3.17      3.1      0.84    0.05      0.01     0.04    23.1
-0.05    3.17      3.8      0.84    0.05      0.01     0.04    23.1
-0.1     3.17      4.7      0.84    0.05      0.01     0.04    23.1
-0.2     3.17      30.0     0.84    0.05      0.02     0.04    23.1
-0.5     3.17      89.7     0.84    0.05      0.03     0.04    23.1
-1       3.17      102.8    0.84    0.05      5.28     0.04    23.1
-1.5     3.17      103.0    0.84    0.05      99.92    0.04    23.1
-2       3.17      103.0    0.84    0.05      99.92    0.04    23.1
-======  ========  =======  ======  ========  =======  ======  =========
+======  ========  =======  ======  ========  ========  =======  ======  ========  =========
+skew    plain                                held
+(ns)    mux2i_1   a22oi    kit     mux2_1    mux2i_1   a22oi    kit     mux2_1    undriven
+======  ========  =======  ======  ========  ========  =======  ======  ========  =========
+-0.5    3.17      91.2     0.84    0.16      0.05      0.01     0.04    0.00      23.1
+-0.2    3.17      40.1     0.84    0.16      0.05      0.01     0.04    0.00      23.1
+-0.1    3.17      14.9     0.84    0.16      0.05      0.01     0.04    0.00      23.1
+0       3.17      3.1      0.84    0.16      0.05      0.01     0.04    0.00      23.1
+0.05    3.17      3.8      0.84    0.16      0.05      0.01     0.04    0.00      23.1
+0.1     3.17      4.7      0.84    0.16      0.05      0.01     0.04    0.00      23.1
+0.2     3.17      30.0     0.84    0.16      0.05      0.02     0.04    0.00      23.1
+0.5     3.17      89.7     0.84    0.16      0.05      0.03     0.04    0.00      23.1
+1       3.17      102.8    0.84    0.16      0.05      5.28     0.04    0.00      23.1
+1.5     3.17      103.0    0.84    0.16      0.05      99.92    0.04    0.00      23.1
+2       3.17      103.0    0.84    0.16      0.05      99.92    0.04    0.00      23.1
+======  ========  =======  ======  ========  ========  =======  ======  ========  =========
 
 At ss_100C_1v60:
 
-======  ========  =======  ======  ========  =======  ======  =========
-skew    plain                      held
-(ns)    mux2i_1   a22oi    kit     mux2i_1   a22oi    kit     undriven
-======  ========  =======  ======  ========  =======  ======  =========
--0.5    3.05      73.7     1.00    0.24      0.07     0.23    23.1
--0.2    3.05      27.1     1.00    0.24      0.07     0.23    23.1
--0.1    3.05      10.2     1.00    0.24      0.07     0.23    23.1
-0       3.05      3.3      1.00    0.24      0.07     0.23    23.1
-0.05    3.05      3.7      1.00    0.24      0.07     0.23    23.1
-0.1     3.05      4.0      1.00    0.24      0.08     0.23    23.1
-0.2     3.05      17.3     1.00    0.24      0.08     0.23    23.1
-0.5     3.05      66.7     1.00    0.24      0.16     0.23    23.1
-1       3.05      100.8    1.00    0.24      26.76    0.23    23.1
-1.5     3.05      103.2    1.00    0.24      99.07    0.23    23.1
-2       3.05      103.3    1.00    0.24      99.07    0.23    23.1
-======  ========  =======  ======  ========  =======  ======  =========
+======  ========  =======  ======  ========  ========  =======  ======  ========  =========
+skew    plain                                held
+(ns)    mux2i_1   a22oi    kit     mux2_1    mux2i_1   a22oi    kit     mux2_1    undriven
+======  ========  =======  ======  ========  ========  =======  ======  ========  =========
+-0.5    3.05      73.7     1.00    0.25      0.24      0.07     0.23    0.00      23.1
+-0.2    3.05      27.1     1.00    0.25      0.24      0.07     0.23    0.00      23.1
+-0.1    3.05      10.2     1.00    0.25      0.24      0.07     0.23    0.00      23.1
+0       3.05      3.3      1.00    0.25      0.24      0.07     0.23    0.00      23.1
+0.05    3.05      3.7      1.00    0.25      0.24      0.07     0.23    0.00      23.1
+0.1     3.05      4.0      1.00    0.25      0.24      0.08     0.23    0.00      23.1
+0.2     3.05      17.3     1.00    0.25      0.24      0.08     0.23    0.00      23.1
+0.5     3.05      66.7     1.00    0.25      0.24      0.16     0.23    0.00      23.1
+1       3.05      100.8    1.00    0.25      0.24      26.76    0.23    0.00      23.1
+1.5     3.05      103.2    1.00    0.25      0.24      99.07    0.23    0.00      23.1
+2       3.05      103.3    1.00    0.25      0.24      99.07    0.23    0.00      23.1
+======  ========  =======  ======  ========  ========  =======  ======  ========  =========
 
 The a22oi mux glitches wherever both of its select inputs are low for a
 while: with S falling and the complement late, and with S rising and the
 complement early. Its held offset grows once the complement arrives after
 the read point, 1.25 ns after S, because it is then still driving the wrong
-rail. mux2i_1 and the kit's mux2i_1 do not depend on the skew. The plain
-excursion of mux2i_1 (3.2%) is the step that S couples onto Y through the
-select gates.
+rail. mux2i_1, mux2_1 and the kit's mux2i_1 do not depend on the skew. The
+plain excursion of mux2i_1 (3.2%) is the step that S couples onto Y through
+the select gates. In mux2_1 that step lands on xb, behind the output
+inverter, and X moves by 0.25% of VDD at most.
 
 .. figure:: glitch_held.svg
 
    Held offset of the coupled run against the delay of the complement from
    S, worst lane of each skew (``doc/glitch.gp``).
 
-With the slowest S edge the worst lanes give:
+With the slow and the longest S edge the worst lanes give:
 
-=========================  ======  ======
-held offset (%)            tt      ss
-=========================  ======  ======
-mux2i_1                    2.39    3.53
-kit mux2i_1                1.11    1.99
-a22oi mux                  0.86    1.19
-undriven node (least)      23.08   23.08
-=========================  ======  ======
+=========================  ========  ========  ========  ========
+held offset (%)            0.651 ns  0.651 ns  1.5 ns    1.5 ns
+                           tt        ss        tt        ss
+=========================  ========  ========  ========  ========
+mux2i_1                    2.39      3.53      2.83      13.19
+mux2_1                     0.14      0.18      0.08      0.12
+kit mux2i_1                1.11      1.99      1.53      4.27
+a22oi mux                  0.86      1.19      0.42      0.74
+undriven node (least)      23.08     23.08     23.08     23.08
+=========================  ========  ========  ========  ========
+
+The 1.5 ns columns come from the same run's log (``doc/glitch_*.csv``).
+mux2i_1 and the kit's mux2i_1 are judged up to 0.651 ns only, and past that
+limit the output of mux2i_1 is pushed 13.19% of VDD off its rail at ss. mux2_1 stays
+within 0.2% at both slews, so its pin S needs no max_transition below the
+grid's longest slew.
 
 Exposed select
 ~~~~~~~~~~~~~~
@@ -193,14 +238,26 @@ the bench drive SB from the skewed source. ``signoff`` rebuilds the
 schematic netlist, the layout and the extraction of the patched cell and
 runs glitch_held alone. In the run above the fault was caught: the held
 offset rose to 21.74% at tt and 21.67% at ss, because the output floats
-through the skews of 1.5 and 2 ns.
+through the skews of 1.5 and 2 ns. Since mux2i_1 and mux2_1 share their
+gated inverters in ``tech/mux.tcl``, the patch leaves the select inverter
+out through an argument of gated_mux there.
+
+The fault ``exposed_sel_mux2`` (``tests/faults/exposed_sel_mux2.patch``)
+does the same to mux2_1, and its entry expects mux2_glitch_held to fail.
+The row does not catch it, and the miss is a row of ``signoff/pending``. In
+the run above the patched copy read a held offset of mux2_1 of 0.02% at tt
+and 0.06% at ss, and a plain excursion of 0.34% and 0.33%. While S and SB are apart only xb floats, and the output
+inverter keeps driving X. On the patched schematic at tt, with the
+complement 2 ns late, xb drifted from 0 to 0.17 V while X stayed at its
+rail.
 
 Comparison bench
 ----------------
 
 ``benches/compare.sp`` drives mux2i_1, the kit's mux2i_1 and the a22oi mux
 (sky130_fd_sc_hd__a22oi_1 with S on A1, A1 on A2, the complement of S from a
-sky130_fd_sc_hd__inv_1 on B1 and A0 on B2) from the same sources. Every
+sky130_fd_sc_hd__inv_1 on B1 and A0 on B2) from the same sources, and
+mux2_1 beside sky130_fd_sc_hd__mux2_1 from the same sources again. Every
 output drives 10 fF and every edge is a 100 ps ramp. Each mux draws its
 VPWR, its S and its A0 through zero-volt sources of its own, so their
 currents are measured apart. A1 is shared.
@@ -240,16 +297,22 @@ rise, fall   from the moving input crossing VDD/2 on its rising (falling)
              edge to the output's next crossing of VDD/2
 ===========  ================================================================
 
+A delay ends at the output's next crossing in either direction, so the
+inverting muxes and the non-inverting mux2_1 pair are timed alike.
+
 The charge on S comes from the clock driver in a serializer, and on its
 rising edge the supply of the mux delivers little more than short-circuit
 current. The transition figure therefore adds VDD times that charge to the
-supply energy of the cycle before halving, the same way for all three muxes
+supply energy of the cycle before halving, the same way for every mux
 (review finding R2-1). With 4.5 fF on S and 1.5 fF switched inside, against
 3 fF and 2 fF, the supply alone reads 0.75 of the other mux and this figure
 1.2.
 
 ``benches/compare.tcl``, which ``signoff`` runs after the deck, derives the
-figures of each mux. A phase in which a measure finds no point fails the run.
+figures of each mux, each name led by its circuit in the deck (fidmux, kit,
+aoi, mux2 for mux2_1 and kit_mux2 for the kit's mux2_1), as in
+fidmux_energy_s_fj or kit_mux2_delay_s_ps. A phase in which a measure finds
+no point fails the run, and so does a log without one of the five circuits.
 
 =======================  =========================================  ===============
 figure                   definition                                 row
@@ -268,6 +331,7 @@ compare.delay_s_ratio    delay_s_ps of mux2i_1 over the kit's       select_delay
 compare.delay_a_ratio    delay_a_ps of mux2i_1 over the kit's       data_delay,
                                                                     at most 1.3
 aoi_*_ratio              the a22oi mux over the kit's mux2i_1       printed
+mux2_*_ratio             mux2_1 over the kit's mux2_1               printed
 =======================  =========================================  ===============
 
 The stretch rows select_energy_stretch (at most 0.6) and delay_stretch (at
@@ -280,9 +344,11 @@ reads C V\ :sup:`2` a cycle from the supply. An input that draws C V only
 while it falls reads no charge. An RC of 100 ps on the rising and 200 ps on
 the falling output edge gives each arc its hand figure from the ramp
 response within 2%, in both senses of the output, so a swapped edge is
-caught. The post script is tested for the slower arc in either order, the
-sense of the ratios, and logs that are garbled, cut short or missing a
-phase or a mux.
+caught. The same RC behind an ideal mux that follows the selected input, and
+behind one that inverts it, gives every arc of the four switching phases its
+hand figure, S and A0 alike. The post script is tested for the slower arc in
+either order, the sense of the ratios, the kit's mux2_1 as the reference of
+mux2_1, and logs that are garbled, cut short or missing a phase or a mux.
 
 Results
 ~~~~~~~
@@ -330,6 +396,11 @@ data edge costs 1.06 of the kit's, because A0 and A1 drive wider data
 devices. The slowest arc of mux2i_1 is S rising with A0 = 1 and A1 = 0
 (Y rising through the p stack of A1 and sb), and of the data arcs A0
 falling.
+
+The whole sign-off run of ``.ci/run`` on commit 884cf05, with mux2_1 and
+the kit's mux2_1 added to the bench, read every figure above again to the
+printed digits. Its figures of the two mux2_1 cells are in
+``doc/cells.rst``.
 
 Balance bench
 -------------

@@ -6,9 +6,10 @@ alone, as structural Verilog in ``block/serializer.v``. A word of eight
 bits is taken on ``d`` at a rising edge of ``clk`` while ``load`` is high, and
 leaves on ``q`` two bits a clock cycle, ``d[0]`` first. The even bits are
 loaded through mux2i_1 load muxes into one shift chain of four dfp_1, the odd
-bits into a second. The last stage of the first chain is retimed by dfn_1 on
-the falling edge and the last stage of the second by dfp_1 on the rising edge,
-and an output mux2i_1 whose S is ``clk`` shows the first while ``clk`` is high.
+bits into a second whose load muxes are mux2_1 but for a mux2i_1 at stage 0.
+The last stage of the first chain is retimed by dfn_1 on the falling edge
+and the last stage of the second by dfp_1 on the rising edge, and an output
+mux2i_1 whose S is ``clk`` shows the first while ``clk`` is high.
 That is the np- configuration of "How to synthesize DDR multiplexers" (slide
 "Choosing clock polarities"), so each pair leaves first before second. The
 output passes through inv_4, the output driver, and through einv_1, which is
@@ -16,12 +17,15 @@ the output enable. ``load`` reaches the S pins of the eight load muxes
 through buf_2, the clock-tree buffer of the library, which keeps their
 rise and fall alike.
 
-Every mux2i_1 inverts. A bit loaded into stage k of a chain passes k + 1 muxes
-before it reaches stage 0, so the bits of stages 1 and 3 enter through an
-inv_1 and stage 0 holds every bit inverted. The output mux, inv_4 and einv_1
-invert it three more times, so each bit leaves with its own polarity. The
-first stage of each chain shifts from the last, so each chain is a ring of
-four inversions, and the word repeats on ``q`` until the next load.
+A bit loaded into stage k of a chain passes k + 1 muxes before it reaches
+stage 0. Every mux of the first chain inverts, so its bits of stages 1 and 3
+enter through an inv_1. In the second chain only the mux of stage 0 inverts,
+so every bit enters as it is and the inverter pair of the first chain is not
+needed there. Stage 0 of either chain holds every bit inverted, and the
+output mux, inv_4 and einv_1 invert it three more times, so each bit leaves
+with its own polarity. The first stage of each chain shifts from the last.
+Without a new load the first chain therefore repeats its bits, and the
+second, a ring of one inversion, repeats them inverted on every other pass.
 
 Ports
 -----
@@ -47,8 +51,8 @@ stream. ``load`` and ``d`` are set up to the rising edge like any dfp_1 input.
 
 The block is meant for a 250 MHz clock (T = 4 ns). At that period the flow
 reports, with the wires of global routing and an ideal clock, a worst setup
-slack of 1.557 ns and a worst hold slack of 0.277 ns at tt_025C_1v80, and
-1.243 ns and 0.469 ns at ss_100C_1v60 (run of 2026-12-20 on commit db405d6).
+slack of 1.554 ns and a worst hold slack of 0.277 ns at tt_025C_1v80, and
+1.239 ns and 0.469 ns at ss_100C_1v60 (run of 2026-12-20 on commit e5e82bd).
 The flow builds no clock tree yet, so the ``clk`` net is driven by its pin;
 the clock tree of buf_2 comes with the block built by the flow scripts (row
 ``plan:block:orfs``).
@@ -106,25 +110,25 @@ leave n-wells closer than their spacing and a wider gap would split the well.
 Results
 -------
 
-Figures of the ``make block`` run of 2026-12-20 on commit db405d6 (log
-``build/log/block.txt``) and of the routed check in the whole sign-off of the
-same commit.
+Figures of the ``make block`` run of 2026-12-20 on commit e5e82bd (log
+``build/log/block.txt``) and of the routed check of ``signoff run
+signoff/fidmux.toml --only routed`` on the same commit.
 
 ========================  ================================================
 figure                    value
 ========================  ================================================
-instances                 9 mux2i_1, 9 dfp_1, 1 dfn_1, 4 inv_1, 1 inv_4,
-                          1 buf_2, 1 einv_1, 302 tap_1 (22 from tapcell,
-                          280 fill)
+instances                 6 mux2i_1, 3 mux2_1, 9 dfp_1, 1 dfn_1, 2 inv_1,
+                          1 inv_4, 1 buf_2, 1 einv_1, 305 tap_1 (22 from
+                          tapcell, 283 fill)
 core area                 848.75 um2
-utilisation               47% before fill (401 um2 of cells and taps)
-wirelength                473 um (met1 145, met2 302, met3 24)
+utilisation               47% before fill (396 um2 of cells and taps)
+wirelength                441 um (met1 125, met2 296, met3 20)
 routing violations        0
 antenna violations        0
 worst tap distance        13.92 um (start of ROW_1)
 routed check              every row cell used as now drawn; DRC in the
                           KLayout deck and in Magic, no violation; LVS,
-                          330 devices match
+                          346 devices match
 ========================  ================================================
 
 Tests

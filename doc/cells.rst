@@ -19,6 +19,7 @@ dfn_1       Q takes D on the falling edge of CLK_N       13     20.7792
 inv_4       Y = !A                                       5      7.9920
 buf_2       X = A, rise and fall balanced for a clock    5      7.9920
             tree
+mux2_1      X = S ? A1 : A0, !S made inside              9      14.3856
 ==========  ===========================================  =====  ===========
 
 Devices
@@ -44,6 +45,8 @@ dfn_1    p 0.65; master and slave pass gates n 0.42, p 0.42; latch
 inv_4    four fingers of n 0.65, p 1.00, sources shared
 buf_2    input inverter n 0.42, p 2 x 0.80; output stage n 2 x 0.42,
          p 2 x 1.25
+mux2_1   the devices of mux2i_1 on the inner node xb, then an output
+         inverter n 0.65, p 1.00
 =======  ============================================================
 
 Putting the select devices next to Y keeps the inner stack nodes at their
@@ -86,6 +89,12 @@ but they fall off faster past it. At 1.5 ns the earlier sizes gave 7.75%.
 
 The worst case is S rising with A0 = A1 = 0, the neighbour falling about
 0.1 ns before S starts to move.
+
+S of mux2_1 has no such limit, and its tables run to the grid's 1.5 ns. The
+weak window falls on xb, which only the output inverter loads, while X is
+driven by that inverter throughout. In the glitch bench's lanes at 1.5 ns the
+held offset of X is at most 0.08% of VDD at tt and 0.12% at ss (whole
+sign-off run on commit 884cf05, ``doc/benches.rst``).
 
 Figures beside the kit
 ----------------------
@@ -173,6 +182,48 @@ p fingers, one of which also gates its n device, and the output stage's
 two. The inner node and X each leave their n drains on li1, go round a
 source column that stops short of them and return to their p drains, which
 leaves the middle of the cell free for the two poly contacts.
+
+mux2_1 against the kit's mux2_1 (sky130_fd_sc_hd__mux2_1). The area is the
+LEF outline. Pin capacitances are read from ``lib/fidmux__tt_025C_1v80.lib``
+as committed in e5e82bd (``make characterise`` of 2026-12-20 on the tree of
+that commit), and from the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib``. The
+energies and delays come from the comparison bench (``doc/benches.rst``),
+which drives both cells from the same 100 ps edges into 10 fF, in the whole
+sign-off run of ``.ci/run`` on a clean clone of commit 884cf05 on 2026-12-20
+(extracted netlists):
+
+==================================  =============  =============
+figure                              mux2_1         kit mux2_1
+==================================  =============  =============
+area (um2)                          14.386         11.261
+S capacitance (fF)                  3.33           3.40
+A0, A1 capacitance (fF)             3.25, 3.05     1.56, 1.88
+S transition, A0 = A1, with the     11.26 / 9.05   10.24 / 8.06
+charge that S draws, tt / ss (fJ)
+slowest S to X, tt / ss (ps)        289.7 / 458.1  371.6 / 628.3
+slowest A0 to X, tt / ss (ps)       234.0 / 347.6  346.5 / 584.4
+==================================  =============  =============
+
+One idle select transition of mux2_1 costs 1.10 of the kit's (1.12 at
+ss_100C_1v60), its slowest select arc is 0.78 of the kit's (0.73 at ss) and
+its slowest data arc 0.68 (0.59 at ss). S draws less charge than the kit's S
+(6.0 against 6.7 fC on its rise at tt, and 6.0 fC over 1.8 V is the 3.33 fF
+of the Liberty), but the supply delivers 11.72 fJ in the cycle against 8.45
+fJ, because the select devices that S and sb switch are wider (p 0.74
+against 0.42 um). Its wider stacks also make mux2_1 the faster cell. The kit
+pulls its inner node up through two 0.42 um p devices in series, where
+mux2_1 has p 1.10 or 1.06 with 0.74, and the kit's slowest arcs are those
+with X falling. The slowest select arc of mux2_1 is S falling with A0 = 1
+and A1 = 0, in which sb has to rise before its n device pulls xb down, and
+its slowest data arc is A0 falling.
+
+mux2_1 is drawn by the script of mux2i_1 (``tech/mux.tcl``), whose output
+column becomes the inner node xb, with the output inverter in a ninth site
+on the right. The inverter shares the rail contacts of the right data
+column, and its gate keeps the poly spacing from the A0 pad. xb leaves its
+column on met1 and comes down to a poly contact left of the inverter gate.
+The p diffusion right of the A1 gate is cut back to the inverter's 1.00 um,
+so that this contact keeps 0.235 um from it.
 
 buf_2 balance
 -------------

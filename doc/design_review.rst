@@ -113,7 +113,7 @@ Cases of the second review
      - high
      - The comparison bench takes the energy of one S transition as half of
        the VPWR energy over a full S cycle plus VDD times the charge that S
-       draws on its rising edge, the same way for all three muxes.
+       draws on its rising edge, the same way for every mux of the bench.
      - ``benches/compare.sp`` under rows select_energy, select_delay and
        data_delay, in the whole sign-off run of 2026-12-20 on commit
        e74d010 (energy ratio 0.774 at tt and 0.785 at ss).
