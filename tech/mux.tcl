@@ -27,7 +27,9 @@ set data_p 1.06
 }
 
 # the gated inverters and select inverter of mux2i_1 and mux2_1, from the left
-# edge to the rail contacts at x 3.38; the mux output is the contact column at x 2.16
+# edge to the rail contacts at x 3.38; the mux output is the li1 strip at x 2.16.
+# Returns the diffusion edges and the A0 pad height that a cell drawn on to
+# the right must keep to.
 proc template::gated_mux {name sites} {
     foreach width {inverter_n inverter_p select_n select_p left_n left_p data_n data_p} {
         variable $width
@@ -125,9 +127,10 @@ proc template::gated_mux {name sites} {
     poly_cut 2.5 $sb_y 2.365 [expr {$sb_y - 0.165}] 2.635 [expr {$sb_y + 0.165}]
     rect locali 2.415 [expr {$sb_y - 0.165}] 2.585 2.49
 
-    # output: the contact column at x 2.16
+    # output: one li1 strip through the contact column
     contact n 2.16 0.335 [expr {$n_select - 0.08}]
     contact p 2.16 [expr {$p_select + 0.08}] 2.995
+    rect locali 2.075 0.255 2.245 3.075
 
     # A1 wire from the left pad, up to the right pad left of the A0 pad
     via 1.14 $a1_left y
@@ -145,4 +148,6 @@ proc template::gated_mux {name sites} {
     via 0.24 2.405
     wire metal1 0.24 2.405 2.5 2.405 0.14
     via 2.5 2.405
+
+    return [dict create n_bottom $n_bottom p_top $p_top n_data $n_data p_data $p_data a0_y $a0_y]
 }
