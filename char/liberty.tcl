@@ -311,9 +311,14 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
         lappend lines "        pin (\"$pin\") \{" \
             "            direction : \"output\";" \
             "            function : \"[dict get $cell function $pin]\";"
+        set index [dict create rise $loads fall $loads]
         if {[dict exists $cell three_state $pin]} {
+            if {![dict exists $static capacitance $pin]} {
+                error "the static table of $name has no capacitance of its three-state pin $pin"
+            }
             lappend lines "            three_state : \"[dict get $cell three_state $pin]\";" \
                 {*}[char::Capacitance [dict get $static capacitance $pin]]
+            set index [char::NetLoads [dict get $static capacitance $pin] $loads]
         }
         lappend lines "            max_capacitance : [char::Number [lindex $loads end]];" \
             "            power_down_function : \"(!VPWR + VGND)\";" \
@@ -327,7 +332,7 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
             lappend lines "            internal_power () \{" "                related_pin : \"[dict get $group related]\";"
             foreach edge {rise fall} {
                 lappend lines {*}[char::Table [char::Where $group $name] "                " \
-                    ${edge}_power energy_slew_load [dict get $group ${edge}_power] $own $loads]
+                    ${edge}_power energy_slew_load [dict get $group ${edge}_power] $own [dict get $index $edge]]
             }
             lappend lines "            \}"
         }
@@ -352,9 +357,9 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
                         "                \}"
                 }
             } else {
-                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                foreach kind {cell_rise cell_fall rise_transition fall_transition} edge {rise fall rise fall} {
                     lappend lines {*}[char::Table [char::Where $arc $name] "                " \
-                        $kind delay_slew_load [dict get $arc $kind] $own $loads]
+                        $kind delay_slew_load [dict get $arc $kind] $own [dict get $index $edge]]
                 }
             }
             lappend lines "            \}"
@@ -372,6 +377,18 @@ proc char::Where {group name} {
         append where ", related [dict get $group related]"
     }
     return "$where)"
+}
+
+# OpenSTA adds a three-state pin's own capacitance, rise or fall by the pin's edge,
+# to the net that it drives, and the simulated figures already hold it, so the
+# tables are indexed by the load outside the cell plus that capacitance
+proc char::NetLoads {edges loads} {
+    set index {}
+    foreach edge {rise fall} {
+        set own [dict get $edges $edge]
+        dict set index $edge [lmap load $loads {expr {$load + $own}}]
+    }
+    return $index
 }
 
 proc char::Capacitance {edges} {

@@ -178,8 +178,8 @@ proc verilog::TimeScale {library} {
 }
 
 # The entry at the centre of a table's template, with the index values that lead to it.
-# A table whose own index stops short of that centre, as at a pin's max_transition, is
-# read at its last entry before it.
+# A table with its own index is read at the same place in it, or at its last entry where
+# it stops short of that centre, as at a pin's max_transition.
 proc verilog::Centre {library table where} {
     set template [lindex $table 1 0]
     set shape {}
@@ -199,11 +199,7 @@ proc verilog::Centre {library table where} {
         set middle [expr {([llength $values] - 1) / 2}]
         if {$own ne "" && $common ne ""} {
             set grid [Numbers $common "$template index_$axis"]
-            set centre [lindex $grid [expr {([llength $grid] - 1) / 2}]]
-            set middle 0
-            while {$middle + 1 < [llength $values] && [lindex $values $middle+1] <= $centre} {
-                incr middle
-            }
+            set middle [expr {min(([llength $grid] - 1) / 2, [llength $values] - 1)}]
         }
         lappend shape [llength $values]
         lappend point $middle [lindex $values $middle]
@@ -295,7 +291,7 @@ proc verilog::module {library cell corner} {
                 if {$entry eq ""} {
                     set entry $point
                 }
-                dict set points $related $point
+                dict set points $related $edge $point
             }
         }
         dict for {related edges} $delays {
@@ -307,8 +303,13 @@ proc verilog::module {library cell corner} {
                 lappend values [Delay [dict get $edges off]]
             }
             set note ""
-            if {[dict exists $points $related] && [Where [dict get $points $related]] ne [Where $entry]} {
-                set note " // [Where [dict get $points $related]]"
+            if {[dict exists $points $related]} {
+                set read [dict map {edge point} [dict get $points $related] {Where $point}]
+                if {[llength [lsort -unique [dict values $read]]] > 1} {
+                    set note " // [join [lmap {edge where} $read {string cat "cell_$edge at $where"}] {; }]"
+                } elseif {[lindex $read 1] ne [Where $entry]} {
+                    set note " // [lindex $read 1]"
+                }
             }
             if {[dict size $storage] && $related eq [dict get $storage clock]} {
                 lappend paths "        ([dict get $storage edge] $related => ($pinname +: [dict get $storage data])) = ([join $values {, }]);$note"

@@ -93,6 +93,33 @@ test verilog-10 {a table cut short by a max_transition is read at its last slew,
     list [regexp -all -inline {\(\w+ => Z\) = [^\n]*} $text] [regexp -inline {// cell_rise[^\n]*} $text]
 } -result {{{(A => Z) = (0.2050, 0.1050);} {(TE => Z) = (0.3300, 0.3400, 0.0420); // index_1 0.05, index_2 0.01}} {{// cell_rise and cell_fall of small_tt at the centre entry of each table (index_1 0.1, index_2 0.01)}}}
 
+test verilog-11 {a table whose load index is shifted by the pin's own capacitance is read at its centre entry} -body {
+    set folder [scratch shifted]
+    set path [file join $folder shifted.lib]
+    char::write $path [string map {
+        {values ("1, 2, 3", "4, 0.205, 6", "7, 8, 9");} {index_2 ("0.003, 0.012, 0.102"); values ("1, 2, 3", "4, 0.205, 6", "7, 8, 9");}
+        {values ("1, 2, 3", "4, 0.105, 6", "7, 8, 9");} {index_2 ("0.003, 0.012, 0.102"); values ("1, 2, 3", "4, 0.105, 6", "7, 8, 9");}
+    } [char::read $small]]
+    verilog::write_all $path [file join $folder out]
+    set text [char::read [file join $folder out fidmux__einv_1.v]]
+    list [regexp -all -inline {\(\w+ => Z\) = [^\n]*} $text] [regexp -inline {// cell_rise[^\n]*} $text]
+} -result {{{(A => Z) = (0.2050, 0.1050);} {(TE => Z) = (0.3100, 0.3200, 0.0420); // index_1 0.1, index_2 0.01}} {{// cell_rise and cell_fall of small_tt at the centre entry of each table (index_1 0.1, index_2 0.012)}}}
+
+test verilog-12 {rise and fall read at different loads are named apart, in either order} -body {
+    set folder [scratch edges]
+    set found {}
+    foreach {rise fall} {0.012 0.011 0.011 0.012} {
+        set path [file join $folder $rise.lib]
+        char::write $path [string map [list \
+            {values ("1, 2, 3", "4, 0.31, 6", "7, 8, 9");} "index_2 (\"0.003, $rise, 0.102\"); values (\"1, 2, 3\", \"4, 0.31, 6\", \"7, 8, 9\");" \
+            {values ("1, 2, 3", "4, 0.32, 6", "7, 8, 9");} "index_2 (\"0.003, $fall, 0.102\"); values (\"1, 2, 3\", \"4, 0.32, 6\", \"7, 8, 9\");" \
+        ] [char::read $small]]
+        verilog::write_all $path [file join $folder $rise]
+        lappend found [regexp -inline {\(TE => Z\) = [^\n]*} [char::read [file join $folder $rise fidmux__einv_1.v]]]
+    }
+    set found
+} -result {{{(TE => Z) = (0.3100, 0.3200, 0.0420); // cell_rise at index_1 0.1, index_2 0.012; cell_fall at index_1 0.1, index_2 0.011}} {{(TE => Z) = (0.3100, 0.3200, 0.0420); // cell_rise at index_1 0.1, index_2 0.011; cell_fall at index_1 0.1, index_2 0.012}}}
+
 # flip-flops
 
 set flops [file join $cases flop.lib]

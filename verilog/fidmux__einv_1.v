@@ -19,11 +19,11 @@ module fidmux__einv_1 (A, TE, Z
 
     assign Z = ~TE ? 1'bz : ~A;
 
-    // cell_rise and cell_fall of fidmux__tt_025C_1v80 at the centre entry of each table (index_1 0.1224, index_2 0.0094)
+    // cell_rise and cell_fall of fidmux__tt_025C_1v80 at the centre entry of each table (index_1 0.1224, index_2 0.0119205)
     // turn-off is the larger of the disable arc's cell_rise and cell_fall
     specify
-        (A => Z) = (0.2283, 0.1089);
-        (TE => Z) = (0.2399, 0.1024, 0.1422);
+        (A => Z) = (0.2283, 0.1089); // cell_rise at index_1 0.1224, index_2 0.0119205; cell_fall at index_1 0.1224, index_2 0.0119026
+        (TE => Z) = (0.2399, 0.1024, 0.1422); // cell_rise at index_1 0.1224, index_2 0.0119205; cell_fall at index_1 0.1224, index_2 0.0119026
     endspecify
 endmodule
 `endcelldefine
