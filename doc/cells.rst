@@ -96,6 +96,31 @@ driven by that inverter throughout. In the glitch bench's lanes at 1.5 ns the
 held offset of X is at most 0.08% of VDD at tt and 0.12% at ss (whole
 sign-off run on commit 884cf05, ``doc/benches.rst``).
 
+Three-state output
+------------------
+
+Z of einv_1 states its capacitance with the driver off, 2.52 fF rising and
+2.50 fF falling at tt_025C_1v80 (2.66 and 2.64 fF at ss_100C_1v60).
+OpenSTA adds that capacitance to the net that Z drives, and every simulated
+figure of Z already contains it. Each delay, transition and internal energy
+table of Z is therefore indexed by the whole net, the load outside the cell
+plus Z's capacitance for the same edge of Z. At tt the first index point
+for Z rising is 3.02 fF, for 0.5 fF outside. The disable arcs are timed
+into a resistive pull and have no load index. ``max_capacitance`` is 176 fF
+of the whole net.
+
+``tests/einv_timing.test`` times einv_1 alone in OpenSTA, from a 0.1224 ns
+ramp on A with TE = 1 into 9.4 fF, with each committed Liberty, and runs the
+same ramp and load in ngspice on the extracted cell. Delay and transition
+of both edges of Z must agree within 5% or 2 ps. On commit ad7976f
+(2026-12-20) they agreed within 0.3 ps at both corners, with Z rising after
+228.3 ps at tt in both. The test also holds a copy of einv_1 whose tables
+are indexed by the outside load alone, and requires that copy to miss
+(OpenSTA reads it 17% slow on Z rising at tt and 19% at ss). The check
+``arcs`` of ``signoff`` puts each index outside the cell as a plain
+capacitor, so its delay and transition items of einv_1 are rows of
+``signoff/pending``.
+
 Figures beside the kit
 ----------------------
 
@@ -140,7 +165,11 @@ The figures of inv_1, einv_1 and the flip-flops are read from the same
 Liberty files. Delays are the slowest arc of the pin at an input slew of
 0.1224 ns and a load of 9.4 fF (the kit's table is interpolated to that
 load). The characterisation on commit 514ea0d changed mux2i_1 and dfp_1 in the
-Liberty, dfp_1 only below the printed digits.
+Liberty, dfp_1 only below the printed digits. For einv_1 and einvp_1 the
+9.4 fF lie outside the cell, and their delays are those of OpenSTA's
+``report_dcalc`` on the Liberty of commit ad7976f and the kit's, which adds
+each Z's own capacitance (1.93 fF for einvp_1) to the net, as both
+libraries' tables expect.
 
 inv_1 and einv_1 against the kit's inv_1 and einvp_1:
 
@@ -150,7 +179,7 @@ figure                      inv_1        kit inv_1  einv_1       kit einvp_1
 area (um2)                  4.795        3.754      7.992        6.256
 A capacitance (fF)          2.44         2.30       1.99         2.40
 TE capacitance (fF)                                 2.54         2.52
-A to output, rise / fall    144 / 84     120 / 87   228 / 109    184 / 97
+A to output, rise / fall    144 / 84     120 / 87   228 / 109    210 / 107
 (ps)
 ==========================  ===========  =========  ===========  ===========
 

@@ -316,3 +316,22 @@ is the probe's finding.
        with no violation, beside einvp_1, einvn_2, sdfbbn_2, fill_1 and
        decap_4 among them. sdfbbp_1 is not laid, but its left edge has the
        psdm profile of sdfbbn_2 (psdm from 2.165), which is.
+
+Faults found in the views
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V-1
+     - OpenSTA added Z's own 2.5 fF to einv_1 tables that already held it,
+       17 to 19% slow on Z rising at 9.4 fF.
+     - medium
+     - Z's tables are indexed by the outside load plus Z's capacitance.
+     - ``tests/einv_timing.test``
