@@ -316,9 +316,10 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
             if {![dict exists $static capacitance $pin]} {
                 error "the static table of $name has no capacitance of its three-state pin $pin"
             }
+            set capacitance [dict get $static capacitance $pin]
             lappend lines "            three_state : \"[dict get $cell three_state $pin]\";" \
-                {*}[char::Capacitance [dict get $static capacitance $pin]]
-            set index [char::NetLoads [dict get $static capacitance $pin] $loads]
+                {*}[char::Capacitance $capacitance]
+            set index [char::NetLoads $capacitance $loads]
         }
         lappend lines "            max_capacitance : [char::Number [lindex $loads end]];" \
             "            power_down_function : \"(!VPWR + VGND)\";" \

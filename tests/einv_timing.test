@@ -96,7 +96,7 @@ proc simulated {corner} {
     set half [expr {$vdd / 2}]
     set low [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]
-    set levels [dict create a {} te $vdd vgnd 0 vnb 0 vpb $vdd vpwr $vdd z {}]
+    set levels [dict create te $vdd vgnd 0 vnb 0 vpb $vdd vpwr $vdd]
     set ports [lmap port [char::ports $netlist fidmux__einv_1] {string tolower $port}]
     set deck [list "* einv_1 A to Z with TE = 1 into a plain capacitor" \
         {*}[char::models $corner] \
@@ -104,9 +104,7 @@ proc simulated {corner} {
         ".include \"[file normalize $netlist]\"" \
         ".option method=gear"]
     dict for {node volts} $levels {
-        if {$volts ne ""} {
-            lappend deck "v$node $node 0 $volts"
-        }
+        lappend deck "v$node $node 0 $volts"
     }
     lappend deck "va a 0 pwl(0 0 1n 0 [expr {1e-9 + $ramp * 1e-9}] $vdd 5n $vdd [expr {5e-9 + $ramp * 1e-9}] 0)" \
         "xdut $ports fidmux__einv_1" \
