@@ -15,7 +15,8 @@ namespace eval char {
     variable pgtypes {VGND primary_ground VNB pwell VPB nwell VPWR primary_power}
 
     # S of mux2i_1 stops at 0.651 ns, because a slower select edge lets Y be pushed 5 to 8%
-    # of VDD off its rail at ss_100C_1v60
+    # of VDD off its rail at ss_100C_1v60. The clock and D of a flip-flop stop at the last
+    # slew of its setup, hold and width tables.
     variable cells {
         tap_1 {
             inputs {} outputs {} supplies {VGND VPWR} footprint tap
@@ -37,11 +38,13 @@ namespace eval char {
             inputs {D CLK} outputs Q supplies {VGND VNB VPB VPWR} footprint dfp
             function {Q IQ}
             ff {state IQ inverse IQ_N clocked_on CLK next_state D storage {m mb s sb}}
+            max_transition {D 0.651 CLK 0.651}
         }
         dfn_1 {
             inputs {D CLK_N} outputs Q supplies {VGND VNB VPB VPWR} footprint dfn
             function {Q IQ}
             ff {state IQ inverse IQ_N clocked_on !CLK_N next_state D storage {m mb s sb}}
+            max_transition {D 0.651 CLK_N 0.651}
         }
         inv_4 {
             inputs A outputs Y supplies {VGND VNB VPB VPWR} footprint inv

@@ -221,6 +221,20 @@ proc char::PgPins {cell} {
     return $lines
 }
 
+# A timer extends a constraint table past its last slew, so neither pin of a constraint
+# may accept a slower edge than that.
+proc char::CheckCovered {name cell constraints slews constraint_slews} {
+    foreach group $constraints {
+        foreach pin [lsort -unique [list [dict get $group pin] [dict get $group related]]] {
+            set accepted [lindex [char::pin_slews $cell $pin $slews] end]
+            if {$accepted > [lindex $constraint_slews end]} {
+                error "the [dict get $group type] tables of $name pin [dict get $group pin] end at\
+                    [lindex $constraint_slews end] ns, where pin $pin accepts $accepted ns"
+            }
+        }
+    }
+}
+
 proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
     set static [dict get $tables static]
     set lines [list "    cell (\"fidmux__$name\") \{" \
@@ -241,6 +255,7 @@ proc char::CellLines {name cell tables slews loads {constraint_slews {}}} {
             lappend constraints {*}[dict get $tables $table constraints]
         }
     }
+    char::CheckCovered $name $cell $constraints $slews $constraint_slews
 
     set leakage [dict get $static leakage]
     if {[llength [dict get $cell inputs]]} {

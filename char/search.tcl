@@ -3,7 +3,7 @@ namespace eval char {
     # the centre of the delay tables too, so that the Verilog's clock-to-Q, setup, hold
     # and width come from one slew. The last is 0.651 ns, not 1.5 ns, because a clock or
     # data edge slower than that has no place in a serializer, and each search at 1.5 ns
-    # would run twice as long; timers extend the tables to max_transition.
+    # would run twice as long; the clock and D of each flip-flop accept no slower edge.
     variable constraint_slews {0.01 0.1224 0.651}
 
     # A capture fails when Q misses its new value or arrives more than pushout later than

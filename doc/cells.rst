@@ -296,6 +296,16 @@ that weak pull-up, which is the direction in which the n device always wins.
 dfn_1 is dfp_1 with the clock pin and the internal clock exchanged, and both
 are drawn by one generator (``cells/dfp_1/flop.tcl``).
 
+The flip-flops are specified for clock and D edges of at most 0.651 ns (20
+to 80%), the last slew of their setup, hold and pulse-width tables. The
+Liberty states it as ``max_transition`` on CLK, CLK_N and D, and every table
+of those pins ends there, so that a timer flags a slower edge rather than
+extending the constraint tables past their last slew.
+``tests/flop_window.test`` runs each flip-flop at tt and ss with those edges
+in ngspice on the extracted cell, D at the setup and hold that OpenSTA
+reads at D slews of 0.01, 0.1224 and 0.651 ns, and each case takes or keeps
+the right bit.
+
 The figures are read from the same Liberty files as above, at a clock slew of
 0.1224 ns and a Q load of 9.4 fF. The clock energy per cycle with D constant
 is the clock pin's internal energy (rise plus fall, in the states where D

@@ -335,3 +335,10 @@ Faults found in the views
      - medium
      - Z's tables are indexed by the outside load plus Z's capacitance.
      - ``tests/einv_timing.test``
+   * - V-2
+     - Flip-flop constraint tables ended at 0.651 ns while CLK, CLK_N and D
+       accepted 1.5 ns; at a 1.5 ns clock 22 of 48 extrapolated cases took
+       the wrong bit.
+     - high
+     - CLK, CLK_N and D accept at most 0.651 ns.
+     - ``tests/flop_window.test``

@@ -171,7 +171,7 @@ test gating-liberty-6 {a garbled table value fails} -body {
 test gating-liberty-7 {a table cut short fails} -body {
     set short [string map {{"0.2379000000, 0.2457700000, } {"0.2457700000, }} $liberty]
     gating::clock_to_q [verilog::parse $short short] fidmux__dfn_1 Q CLK_N 0.1 0.003 0.003
-} -returnCodes error -match glob -result {*has 48 values for a 7 by 7 table}
+} -returnCodes error -match glob -result {*has 41 values for a 6 by 7 table}
 
 # hand figures, with rise and fall unequal in both orders
 

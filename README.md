@@ -66,7 +66,7 @@ PDK in `$PDK_ROOT`:
 | OpenROAD | the block's floorplan, placement and routing (`block/flow.tcl`) |
 | KLayout (klayout module of `$PYTHON_EXE`) | the block's GDS from the cells' GDS |
 | Icarus Verilog | the block's bit-order test, the clock-polarity study |
-| OpenSTA (`sta`) | the gating study (`sta/run.tcl`), einv_1 timed against ngspice (`tests/einv_timing.test`) |
+| OpenSTA (`sta`) | the gating study (`sta/run.tcl`), einv_1 timed against ngspice (`tests/einv_timing.test`), the flip-flops' setup and hold for ngspice (`tests/flop_window.test`) |
 | patch | applies the deliberate test bug `tests/faults/swap_gating.patch` to a copy in `tests/gating.test` |
 | tclsh 8.6 with tcllib | characteriser, writers, unit tests |
 | Netgen, KLayout, OpenSTA, Yosys, Icarus Verilog | called by `signoff` |
