@@ -4,6 +4,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases flops]
 source [file join $root char char.tcl]
+source [file join $root char verilog.tcl]
 
 set scratch [file join $root build tests flop_window]
 file delete -force $scratch
@@ -13,35 +14,25 @@ file mkdir $scratch
 set data_slews {0.01 0.1224 0.651}
 set load 0.0094
 
-# max_transition of each pin of a cell in a Liberty text, by pin
-proc accepted {text cell} {
-    set found {}
-    set within 0
-    set pin {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*cell \("([^"]+)"\)} $line - name]} {
-            set within [expr {$name eq "fidmux__$cell"}]
-            set pin {}
-        } elseif {$within && [regexp {^\s*pin \("([^"]+)"\)} $line - name]} {
-            set pin $name
-        } elseif {$within && $pin ne "" && [regexp {^\s*max_transition : ([^;]*);} $line - value]} {
-            if {![string is double -strict $value]} {
-                error "max_transition of $cell pin $pin is \"$value\", which is no number"
-            }
-            dict set found $pin $value
+# max_transition of a pin of a cell, from a Liberty read by the Verilog writer's parser
+proc limit {library cell pin} {
+    foreach group [verilog::Children $library cell] {
+        if {[lindex $group 1 0] ne "fidmux__$cell"} {
+            continue
         }
+        foreach child [verilog::Children $group pin] {
+            if {[lindex $child 1 0] ne $pin} {
+                continue
+            }
+            set value [verilog::Attribute $child max_transition]
+            if {$value eq ""} {
+                error "the Liberty gives $cell pin $pin no max_transition"
+            }
+            return [lindex [verilog::Numbers $value "max_transition of $cell pin $pin"] 0]
+        }
+        error "the Liberty gives $cell no pin $pin"
     }
-    if {![dict size $found]} {
-        error "the Liberty gives $cell no pin with a max_transition"
-    }
-    return $found
-}
-
-proc limit {limits cell pin} {
-    if {![dict exists $limits $pin]} {
-        error "the Liberty gives $cell pin $pin no max_transition"
-    }
-    dict get $limits $pin
+    error "the Liberty has no cell $cell"
 }
 
 # setup and hold of each D edge and slew from report_checks, in ns, after a marker line
@@ -239,11 +230,12 @@ proc wrong {window levels vdd} {
 # window OpenSTA reads there, the cases that take the wrong bit and the pins that
 # OpenSTA flags at 1.5 ns
 proc judge {liberty cell corner name} {
-    set limits [accepted [char::read $liberty] $cell]
+    set library [verilog::parse [char::read $liberty] $liberty]
     set clock [dict get [char::clock [char::cell $cell]] pin]
-    set clock_slew [limit $limits $cell $clock]
-    set slews [lsort -real -unique [concat $::data_slews [limit $limits $cell D]]]
-    set slews [lmap slew $slews {expr {$slew <= [limit $limits $cell D] ? $slew : [continue]}}]
+    set clock_slew [limit $library $cell $clock]
+    set data_limit [limit $library $cell D]
+    set slews [lsort -real -unique [concat $::data_slews $data_limit]]
+    set slews [lmap slew $slews {expr {$slew <= $data_limit ? $slew : [continue]}}]
     set text [sta_run $liberty $cell $clock_slew $slews $name]
     set at [string first "@@ slews" $text]
     if {$at < 0} {
@@ -288,7 +280,8 @@ test library-5 {an empty report fails} -body {
     complete [library ""] 0.01
 } -returnCodes error -result {report_checks gave no setup time for D rise at 0.01 ns}
 
-set liberty {
+set liberty [verilog::parse {
+library ("test") {
     cell ("fidmux__dfp_1") {
         pin ("D") {
             max_transition : 0.6510000000;
@@ -301,24 +294,31 @@ set liberty {
         pin ("D") {
             max_transition : 0.0100000000;
         }
+        pin ("CLK_N") {
+            capacitance : 0.0040000000;
+        }
+        pin ("Q") {
+            max_transition : 1.5x;
+        }
     }
 }
+} test]
 
-test accepted-1 {each pin's max_transition is read within its own cell} -body {
-    list [accepted $liberty dfp_1] [accepted $liberty dfn_1]
-} -result {{D 0.6510000000 CLK 1.5000000000} {D 0.0100000000}}
+test limit-1 {each pin's max_transition is read within its own cell} -body {
+    list [limit $liberty dfp_1 D] [limit $liberty dfp_1 CLK] [limit $liberty dfn_1 D]
+} -result {0.6510000000 1.5000000000 0.0100000000}
 
-test accepted-2 {a pin without max_transition fails} -body {
-    limit [accepted $liberty dfn_1] dfn_1 CLK_N
+test limit-2 {a pin without max_transition fails} -body {
+    limit $liberty dfn_1 CLK_N
 } -returnCodes error -result {the Liberty gives dfn_1 pin CLK_N no max_transition}
 
-test accepted-3 {a garbled max_transition fails} -body {
-    accepted [string map {1.5000000000 1.5x} $liberty] dfp_1
-} -returnCodes error -result {max_transition of dfp_1 pin CLK is "1.5x", which is no number}
+test limit-3 {a garbled max_transition fails} -body {
+    limit $liberty dfn_1 Q
+} -returnCodes error -result {max_transition of dfn_1 pin Q holds "1.5x", which is no number}
 
-test accepted-4 {a cell that the Liberty lacks fails} -body {
-    accepted $liberty einv_1
-} -returnCodes error -result {the Liberty gives einv_1 no pin with a max_transition}
+test limit-4 {a pin or cell that the Liberty lacks fails} -body {
+    list [catch {limit $liberty dfp_1 CLK_N} problem] $problem [catch {limit $liberty einv_1 A} problem] $problem
+} -result {1 {the Liberty gives dfp_1 no pin CLK_N} 1 {the Liberty has no cell einv_1}}
 
 test violators-1 {the pins that break max slew, in either order} -body {
     set text "u/D  0.65 1.50 -0.85 (VIOLATED)\nu/CLK_N 0.65 1.50 -0.85 (VIOLATED)\nu/Q 0.65 0.50 0.15 (MET)"
