@@ -40,7 +40,10 @@ load        input      takes ``d`` at the rising edge while high; asserted
 d[7:0]      input      parallel word, ``d[0]`` leaves first
 oe          input      output enable; ``q`` is driven while ``oe`` = 1 and
                        is high impedance otherwise
-q           output     serial data, 500 Mb/s
+q           output     serial data, 500 Mb/s into at most 20 fF, where
+                       einv_1 rises in 0.65 ns at ss_100C_1v60; einv_1
+                       drives ``q``, and a heavier net needs a buffer
+                       after it
 VPWR, VGND  supply     met5 pins of the power grid
 ==========  =========  ====================================================
 
@@ -48,6 +51,13 @@ A word taken at the rising edge at t0 shows ``d[0]`` while ``clk`` is high
 from t0 + T, ``d[1]`` in the low phase after it, and one bit every half period
 after that, so a word loaded every fourth rising edge gives a continuous
 stream. ``load`` and ``d`` are set up to the rising edge like any dfp_1 input.
+
+The 0.65 ns is the rise transition (20 to 80%) of Z in OpenSTA's
+``report_dcalc`` on ``lib/fidmux__ss_100C_1v60.lib``, with A at 0.1224 ns and
+20 fF outside the cell; einv_1's tables are those of the characterisation on
+commit ad7976f. The 176 fF that the Liberty allows on Z (``max_capacitance``)
+does not carry 500 Mb/s: einv_1's rise transition there is 5.27 ns at
+ss_100C_1v60 and 3.69 ns at tt_025C_1v80, longer than the 2 ns bit.
 
 The block is meant for a 250 MHz clock (T = 4 ns). At that period the flow
 reports, with the wires of global routing and an ideal clock, a worst setup

@@ -327,15 +327,15 @@ energy per cycle, D toggling    63.9       76.7       70.2         72.7
 clock to Q, rise / fall (ps)    333 / 232  355 / 349  372 / 347    461 / 393
 ==============================  =========  =========  ===========  ===========
 
-The clock energy with D constant is 0.56 of dfxtp_1's. With D toggling,
-dfn_1 draws more than dfp_1 and 1.09 times dfxtp_1, because its Q power from
-the clock is larger. The clock pin is
-larger than the kit's because it drives the pass gates and keepers directly,
-where the kit's drives one inverter; the energy is lower because fewer nodes
-switch with the clock. The flip-flops are 13 sites wide, 0.76 um2 over
-dfxtp_1, which misses the aim of matching its area. With one diffusion break
-and three width steps the devices alone need 5.77 um, more than the 5.76 um
-of 12 sites. That miss is listed in ``signoff/pending``.
+The clock energy with D constant is 0.56 of dfxtp_1's. The row with D toggling
+is a sum of each library's Liberty internal energies and pin C V2, not a
+measurement of the supplies, and does not rank dfn_1, dfp_1 and dfxtp_1. The
+clock pin is larger than the kit's because it drives the pass gates and
+keepers directly, where the kit's drives one inverter; the energy is lower
+because fewer nodes switch with the clock. The flip-flops are 13 sites wide,
+0.76 um2 over dfxtp_1, which misses the aim of matching its area. With one
+diffusion break and three width steps the devices alone need 5.77 um, more
+than the 5.76 um of 12 sites. That miss is listed in ``signoff/pending``.
 
 Cell height
 -----------
