@@ -55,9 +55,10 @@ stream. ``load`` and ``d`` are set up to the rising edge like any dfp_1 input.
 The 0.65 ns is the rise transition (20 to 80%) of Z in OpenSTA's
 ``report_dcalc`` on ``lib/fidmux__ss_100C_1v60.lib``, with A at 0.1224 ns and
 20 fF outside the cell; einv_1's tables are those of the characterisation on
-commit ad7976f. The 176 fF that the Liberty allows on Z (``max_capacitance``)
-does not carry 500 Mb/s: einv_1's rise transition there is 5.27 ns at
-ss_100C_1v60 and 3.69 ns at tt_025C_1v80, longer than the 2 ns bit.
+commit ad7976f. The 176 fF that the Liberty allows on Z (``max_capacitance``,
+of the whole net with Z's own capacitance) does not carry 500 Mb/s: einv_1's
+rise transition there is 5.19 ns at ss_100C_1v60 and 3.64 ns at
+tt_025C_1v80, longer than the 2 ns bit.
 
 The block is meant for a 250 MHz clock (T = 4 ns). At that period the flow
 reports, with the wires of global routing and an ideal clock, a worst setup
