@@ -317,6 +317,64 @@ is the probe's finding.
        decap_4 among them. sdfbbp_1 is not laid, but its left edge has the
        psdm profile of sdfbbn_2 (psdm from 2.165), which is.
 
+Findings of the wave 3 review
+-----------------------------
+
+These are the findings of section Wave 3 of the design review of the fidmux
+plan, which covers the flip-flop energy study, the serializer trees round
+oddrse_1, the PRBS core beside sky130_fd_sc_hs and the budget. None of its
+parts is built yet, so each row names the rows of ``signoff/pending`` that
+hold it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W3-1
+     - A 4:1 tree drawn as one cell of 97 sites has no legal place between
+       taps 57 free sites apart, and its middle lies 23.28 um from a tap.
+     - high
+     - No row cell is wider than 57 sites. The handover and output levels
+       are oddrse_1 (aim 40 sites); the word level is placed beside it as
+       instances.
+     - Not yet covered (rows ``plan:cell:oddrse_1``,
+       ``plan:block:tap_pattern`` and ``plan:block:trees``).
+   * - W3-2
+     - The budget lines summed to 73 minutes on 2 cores with the third
+       wave.
+     - high
+     - Lines of 48 minutes: a smaller cell, window searches of four steps
+       on an 8-bit stretch, a short deck for each fault, the studies outside
+       ``make test``, a stopped-clock hold at a 1 ns step, and
+       characterisation's core time about halved before the new cells.
+     - Not yet covered (row ``plan:budget:char_time``). The lines are
+       measured on two cores when the stages are built.
+   * - W3-3
+     - OpenSTA's report_power books a power group conditioned on internal
+       state as if that state always held: one dfp_1 with D at 0 reads 3.4
+       times its tables' energy.
+     - medium
+     - Energy per bit of the trees comes from ngspice on the extracted
+       cells; report_power is not used for it.
+     - Not yet covered (rows ``plan:spec:tree4_energy`` and
+       ``plan:study:serializer_energy``).
+   * - W3-4
+     - A Johnson counter for the 16:1 tree's slowest clock has eight unused
+       states in a loop of their own, and no fidmux flop has a reset.
+     - medium
+     - The slower clocks come from a ripple of divide-by-two stages, dfp_1
+       with inv_1.
+     - Not yet covered (row ``plan:block:trees``).
+
+The review did not reach the PRBS core's CLKDIV load at ss, whether the tree's
+0.8 energy row is reachable with the present flip-flops (a rough estimate gave
+0.83), Yosys on the new Liberty, or mismatch on the tree's margin.
+
 Faults found in the views
 -------------------------
 
