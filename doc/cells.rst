@@ -251,8 +251,10 @@ column becomes the inner node xb, with the output inverter in a ninth site
 on the right. The inverter shares the rail contacts of the right data
 column, and its gate keeps the poly spacing from the A0 pad. xb leaves its
 column on met1 and comes down to a poly contact left of the inverter gate.
-The p diffusion right of the A1 gate is cut back to the inverter's 1.00 um,
-so that this contact keeps 0.235 um from it.
+The p diffusion right of the A1 gate keeps its 1.06 um for 0.29 um past the
+gate, over the 0.25 um of source that poly.7 asks, and then steps to the
+inverter's 1.00 um. The corner of that step is 0.238 um from the contact,
+where Magic's licon.9 and psdm.5a rule asks 0.235 um.
 
 buf_2 balance
 -------------

@@ -24,7 +24,7 @@ module fidmux__mux2_1 (A0, A1, S, X
     specify
         (A0 => X) = (0.1990, 0.2571);
         (A1 => X) = (0.1963, 0.2582);
-        (S => X) = (0.3186, 0.2559);
+        (S => X) = (0.3186, 0.2560);
     endspecify
 endmodule
 `endcelldefine

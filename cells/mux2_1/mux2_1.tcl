@@ -10,10 +10,10 @@ set p_out [expr {$p_top - $out_p}]
 
 # output inverter, sharing the rail contacts at x 3.38
 # Its gate stands 0.21 clear of the A0 pad. The p diffusion right of the A1
-# gate is cut back to the inverter's width, to keep 0.235 from the xb cut.
+# gate keeps the data width to x 3.525, 0.29 past the gate, and its corner
+# there is 0.238 from the xb cut.
 diffusion n 3.525 $n_bottom 3.6 $n_data
 diffusion n 3.6 $n_bottom 4.175 $n_out
-erase_rect pdiff 3.31 $p_data 3.525 $p_out
 diffusion p 3.31 $p_out 4.175 $p_top
 gate n 3.835 $n_bottom $n_out 0.105 1.7
 gate p 3.835 $p_out $p_top 1.7 3.225
